@@ -1,0 +1,143 @@
+Design failures
+===============
+
+Each entry is a failure met while designing eldcol, with its cause and the fix
+that went in. Figures are from ``signoff sim`` runs of the named bench on the
+schematic, or from scratch decks outside the repository where the entry says so.
+
+Bitcell
+-------
+
+Read current three times the target
+   A cell of 0.84 / 0.42 / 0.42 um at L = 0.15 gave 81 uA of read current at
+   sn_fp_hot, three times the 25 uA target, with 57 mV sigma(V_t) on its access
+   devices (scratch decks of 200 mismatch samples). The access devices were
+   lengthened to 0.42 / 1.0 um, which gives 30 uA and 9 mV.
+
+Write trip level too low after lengthening the access devices
+   With 0.42 / 1.0 access devices and 0.42 / 0.3 pull-ups the bitline had to
+   fall below 207 to 284 mV to write at sn_fp_hot, because a weaker access
+   device faced a fast pull-up. The pull-ups were lengthened to 0.42 / 1.0 um,
+   which restores a trip level of about 450 mV.
+
+Write bench refused for its unit
+   The first write bench printed t_flip in seconds, and signoff refused the
+   figure as lacking its unit's prefix. The deck now scales it to ns.
+
+Sense amplifier
+---------------
+
+High node held down by a narrow PMOS latch
+   A 2 / 0.15 um PMOS latch with a 72 uA tail could not carry the tail current
+   on the losing side, and the high node stayed at 0.86 V at tt and 0.68 V at
+   fn_sp_cold (headroom bench). The latch was widened and the tail current
+   limited. Since the completion latch below was added, the high node is held
+   by a fully on PMOS and the latch is 4 um.
+
+No resolution with a short, wide pair at sf, 1.95 V
+   With a 2 x 4 / 0.15 um pair the low node sat at V_DLB - V_GS,n, about
+   0.98 V at sf, 1.95 V, 0 C, so the slow cold PMOS could not lift the high
+   node and nothing resolved (headroom bench, ``--corner fn_sp_cold --at
+   vdd=1.95``). The pair became 2 x 1.5 / 0.5 um, whose larger overdrive pulls
+   the low node about 0.2 V lower.
+
+Low node left near the output latch's trip point
+   After resolution the winning side's node stops at the pair's common source,
+   not at ground. In the column bench at tt it stayed at 0.87 to 1.1 V, and at
+   ff_hot at 1.3 V, against a NAND latch that tripped at 0.96 V at tt and
+   0.72 V at fn_sp_cold, so Q never moved (read_failures = 1 at every corner,
+   and 128 of 256 bits in the array run at tt). Skewing the NAND inputs harder
+   (3 um pull-up against a 0.42 / 2 um pull-down) only raised the trip to
+   1.06 V at tt and 0.77 V at fn_sp_cold, because a slow cold PMOS sets it. A
+   completion latch was added: a cross-coupled NMOS pair on ``y`` and ``yb``,
+   switched to ground by a locally delayed ``sae``, pulls the low node to
+   ground once the PMOS latch has decided. The column bench then read
+   correctly at all five corners and at sf, 1.95 V, with low levels of 0.1 to
+   0.6 V.
+
+Completion latch entering the decision
+   With the completion pair at 2 / 0.15 um and switched 0.28 ns after ``sae``,
+   the offset sigma at tt rose from 5.9 to 8.1 mV (offset at tt, 40 samples),
+   because near balance the PMOS latch had not decided when the pair turned
+   on. The pair went to 1 / 0.5 um and its delay to about 0.37 ns at tt, which
+   brought the sigma back to 5.9 mV.
+
+Completion delay swallowed by the sense pulse
+   With a delay of two 0.84 / 1.0 um stages, or a 0.42 / 0.8 um second stage,
+   the delayed enable never rose within the 0.5 ns sense pulse at ss_cold and
+   fn_sp_cold, where the slow cold PMOS pulls it up (column bench). The pulse
+   was lengthened to about 0.75 ns, and the delay's second stage has a
+   0.84 um pull-up at L = 0.8.
+
+Crowbar current through the output reset
+   With the completion switch on the delayed enable alone, it stayed on for
+   the length of the delay after ``sae`` fell, while the output reset and
+   equalizer pulled the nodes up through it. The slices drew 2.46 pJ per read
+   at tt (scratch energy deck with a supply for each kind of block). ``sae`` was
+   put in series with the completion switch, and a second tail switch cuts the
+   tail once the completion latch holds the result, which brought the slices
+   to 1.35 pJ.
+
+Step ceiling too coarse for regeneration
+   With a 0.5 ns step ceiling ngspice stepped over the latch's regeneration,
+   and the offset search returned +3 mV instead of -9.6 mV. The offset and
+   headroom benches use a 20 ps ceiling.
+
+Offset samples split by the output latch's history
+   Without a defined output-latch state the 40 offset samples split into two
+   groups (sigma 20.8 mV), because the NAND latch loaded ``y`` and ``yb``
+   according to the value it held and favoured the last read by about 9 mV.
+   The output latch now takes ``y`` and ``yb`` through two equal inverters,
+   and the nominal offset at tt fell from 9.1 mV to 0.02 mV.
+
+``vbias`` kicked by the tails
+   With the tail switch below the current source, the eight sources' gate
+   capacitance pulled ``vbias`` down by 30 to 49 mV at ``sae`` and slowed
+   resolution by about 0.15 ns. The switch was moved above the source, and the
+   kick is now 11 to 21 mV.
+
+Latch operating point resolved
+   A plain ``.op`` of a latch sometimes settled in a resolved state, which made
+   the common-mode margin meaningless. The headroom bench ties the measured
+   amplifier's latch nodes with a 0 V source.
+
+Control
+-------
+
+Precharge released after the wordline enable
+   In the first control block the precharge release went through four gates
+   from ``clk_i`` and rose 355 ps after the clock, after ``wle`` (257 ps), so
+   precharge fought the wordline at the start of each read (scratch deck of
+   the control block at tt). The release is now taken from the clock pin
+   through a NOR3 and a NOR2 and rises at 212 ps.
+
+Bitlines swinging 1.5 V
+   With the read wordline held for two chain stages and ``sae`` at the fourth,
+   the bitline differential at ``sae`` was 1545 mV at tt (column bench), the
+   array run drew 2.53 pJ per read, and the bitline swing was 783 mV. The read
+   wordline is now cut by a timer of its own.
+
+Read wordline pulse swallowed
+   A timer started by ``clk_i`` (one long-channel stage of L = 0.7 or 0.85)
+   gave a ``wle`` pulse too short to pass the wordline driver and the row
+   decoder, and the wordline never rose at tt, and at ss_cold with L = 0.85
+   (column bench). The timer is now set by ``wle`` itself and held until CLK
+   falls, so the wordline gets a full pulse at every corner.
+
+Read energy above the limit
+   The array run at tt drew 4.13 pJ per read before the fixes above, against
+   the specification's 3.0 pJ. The fixes below brought the scratch energy deck
+   (four reads at tt, whole macro, a supply for each kind of block) from
+   5.06 pJ to 3.52 pJ, in three attempts:
+
+   1. The completion switch stack and the tail cut-off above (slices from 2.46
+      to 1.35 pJ, total 3.84 pJ).
+   2. Precharge devices from 1.5 / 1.5 / 1 um to 0.84 / 0.84 / 0.5 um and a
+      PMOS latch of 4 um rather than 10 um (control from 1.73 to 1.51 pJ).
+   3. The tail current from 72 to 48 uA, narrower tail switches and a smaller
+      Q buffer (total 3.52 pJ).
+
+   The row stays pending with its best figure. What is left is about 1.4 pJ in
+   the control block (``sae``, ``pcb``, ``wle`` and the latch enables, measured
+   group by group), 1.2 pJ in the slices and 0.5 pJ in the output latches and
+   Q.
