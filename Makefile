@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/eldcol.toml
 CORNER ?= tt
-BENCHES := array column offset write headroom noise
+BENCHES := array unique column offset write headroom noise
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP := build/setup.stamp
 

@@ -121,5 +121,6 @@ echo "t_resolve_ns = $&t_resolve"
 echo "low_mv = $&low_level"
 echo "high_mv = $&high_level"
 echo "vbias_kick_mv = $&vbias_kick"
+rusage time
 .endc
 .end

@@ -27,17 +27,18 @@ cdlb dlb 0 15f
 vsae saesrc 0 {vdd}
 xsae saesrc 0 0 vdd vdd sae sky130_fd_sc_hd__buf_2
 
-* The band runs to 1/(4 tau) with tau = 0.30 ns, the amplifier's resolution time
-* at tt (headroom bench), so 830 MHz. Noise below 1 MHz is drift, not noise, over
+* The band runs to 1/(4 tau) with tau = 0.34 ns, the amplifier's resolution time
+* at tt (headroom bench), so 735 MHz. Noise below 1 MHz is drift, not noise, over
 * one read.
 .control
-noise v(y, yb) vnoise dec 20 1meg 830meg
+noise v(y, yb) vnoise dec 20 1meg 735meg
 setplot noise2
 let vn = 1e6*inoise_total
 echo "vn_uv_rms = $&vn"
-noise v(vbias) vnoise dec 20 1meg 830meg
+noise v(vbias) vnoise dec 20 1meg 735meg
 setplot noise4
 let bias_noise = 1e6*onoise_total
 echo "bias_noise_uv_rms = $&bias_noise"
+rusage time
 .endc
 .end

@@ -25,7 +25,7 @@ xpcb pcbsrc 0 0 vdd vdd pcb sky130_fd_sc_hd__buf_2
 vsae saesrc 0 pwl(0 0 1.9n 0 2n {vdd} 3.4n {vdd} 3.5n 0 7n 0 7.1n {vdd})
 xsae saesrc 0 0 vdd vdd sae sky130_fd_sc_hd__buf_2
 
-* A read of 0 first sets the output latch, whose state moves the offset. Then the
+* A read of 0 first sets the output latch to a known state. Then the
 * input difference dd = v(bl0) - v(blb0), about a level cm below vdd, is applied
 * through a cell-like 10 kohm. inject is a known offset in series with bl0 (0 by
 * default), which the search must return with its sign.
@@ -65,5 +65,6 @@ while step < 14
 end
 let offset = 1000*($lower + $upper)/2
 echo "offset_mv = $&offset"
+rusage time
 .endc
 .end

@@ -154,5 +154,6 @@ echo "t_flip1_ns = $&t_flip1"
 echo "t_flip0_ns = $&t_flip0"
 echo "t_flip_ns = $&t_flip_ns"
 echo "flipped = $&flipped"
+rusage time
 .endc
 .end

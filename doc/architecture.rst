@@ -56,3 +56,80 @@ wle         Wordline enable, active high. A wordline is high when both of its
 set_b       Driven by ``y``. Low sets Q to 1.
 reset_b     Driven by ``yb``. Low sets Q to 0.
 =========== =========================================================================
+
+Operation
+---------
+
+During the low phase of CLK the bitlines and the mux outputs are precharged to
+VDD and equalized, the sense amplifiers' nodes are reset high and every
+wordline is low. The input latches are transparent and the decoders settle.
+
+At the rising edge the input latches close, precharge is released and the
+wordline enable (``wle``) rises. In a read ``wle`` falls again by itself: its
+own rise sets a timer in the control block, held until CLK falls, so the
+selected wordline is a pulse of about three gate delays at every corner. The
+sense enable (``sae``) is timed by a chain of long-channel inverters from the
+clock and rises just after the wordline has fallen. The amplifier resolves,
+its completion latch pulls the low node to ground, the output latch captures
+the result and the Q buffer drives the pin. ``sae`` is a pulse of about
+0.75 ns at tt.
+
+In a write ``sae`` stays low, ``wen`` rises with the clock and the write
+driver pulls ``dl`` or ``dlb`` to ground through the mux. The wordline and
+``wen`` stay high until CLK falls.
+
+Precharge and the reopening of the input latches both wait until CLK is low,
+the delayed wordline enable has fallen and ``sae`` has ended, so nothing moves
+under a live wordline or a resolving amplifier.
+
+Timing
+------
+
+=========================== ========== ===========================================
+Parameter                   Value      Basis
+=========================== ========== ===========================================
+Minimum CLK high time       2.5 ns     checkerboard and unique-word runs at tt
+Minimum CLK low time        2.5 ns     checkerboard and unique-word runs at tt
+Minimum cycle               5.0 ns     checkerboard and unique-word runs at tt
+Setup of CE, WE, A, D       2.5 ns     inputs change at the falling edge in the runs
+Hold of CE, WE, A, D        2.5 ns     inputs change at the falling edge in the runs
+=========================== ========== ===========================================
+
+These are the conditions that the runs simulate, not characterised limits.
+Shorter high and low times have not been run. A read needs CLK high until the
+end of the sense pulse (about 1.2 ns after the edge at tt), and a write needs
+it until the cell has flipped (about 0.35 ns after the wordline's rise at tt,
+0.5 ns at sn_fp_hot).
+
+Departures from the plan
+------------------------
+
+Completion latch in the sense amplifier
+   The plan's amplifier leaves its resolved low node at the pair's common
+   source, 0.45 to 1.3 V across the corners, which sat on the output latch's
+   trip point and lost every read of a 0 in the first column runs. The
+   amplifier keeps the plan's NMOS pair, PMOS latch and current-source tail,
+   and adds a cross-coupled NMOS pair on ``y`` and ``yb`` that a locally
+   delayed ``sae`` switches to ground once the PMOS latch has decided. A
+   second switch in the tail cuts the tail current at the same moment. This
+   gives full-swing outputs and saves about half of the amplifier's energy.
+
+Output latch with input inverters
+   Two equal skewed inverters take ``y`` and ``yb`` ahead of a NOR latch, so
+   that the amplifier's load does not depend on the value held. The plan's
+   NAND latch on ``y`` and ``yb`` favoured the last read by about 9 mV.
+
+Self-timed read wordline
+   The plan ends the read wordline enable one wordline-path delay before
+   ``sae``, from the same chain. A timer started by the clock gave a pulse that
+   the wordline driver swallowed at the slow corners, so the read pulse is
+   started by ``wle`` itself. ``sae`` still comes from the chain.
+
+Precharge release from the clock pin
+   The precharge release is taken from CLK ahead of the clock buffer, so that
+   it comes before the wordline rises.
+
+Bitcell access devices at L = 1.0
+   The plan sizes the cell above minimum. Its access and pull-up devices are
+   0.42 / 1.0 um, which set the read current near the 25 uA target at
+   sn_fp_hot and cut their threshold mismatch to about 9 mV.

@@ -3,17 +3,27 @@ Sense amplifier error budget
 
 The sense amplifier is an NMOS differential pair whose gates sit on ``dl`` and
 ``dlb`` and whose drains are the latch nodes ``y`` and ``yb``. A cross-coupled
-PMOS latch loads the drains, PMOS reset devices hold both nodes at VDD while
-``sae`` is low, and the tail is an NMOS switch on ``sae`` in series with a
-current source biased from ``vbias``. One ``sa_bias`` block, a res_high_po
+PMOS latch loads the drains, and PMOS reset devices hold both nodes at VDD
+while ``sae`` is low. The tail is a current source biased from ``vbias`` below
+a single switch on ``sae``, so the tail conducts for the whole sense pulse. A
+local delay of two inverters derives ``sae_late`` from ``sae``. A
+cross-coupled NMOS pair on ``y`` and ``yb`` (the completion latch) has its
+common node switched to ground through two series devices on ``sae_late`` and
+``sae``, so it pulls the low node down from the time ``sae_late`` rises until
+``sae`` falls. The output latch takes ``y`` and ``yb`` through two equal
+skewed inverters ahead of a NOR latch. One ``sa_bias`` block, a res_high_po
 resistor from VDD into a diode-connected NMOS with a MOS decoupling capacitor,
-feeds all eight amplifiers. The amplifier is checked against the bitline
-differential at ``sae``, whose floor is the specification's 90 mV and whose
-design target is 150 mV at every corner.
+feeds all eight amplifiers. doc/architecture.rst ("Departures from the plan")
+gives the reasons for the completion latch and the output latch's inverters.
 
-Every figure on this page names the run that made it. Runs are
-``signoff sim signoff/eldcol.toml BENCH --corner CORNER`` on the schematic,
-abbreviated here as BENCH at CORNER.
+The amplifier is checked against the bitline differential at ``sae``, whose
+floor is the specification's 90 mV and whose design target is 150 mV at every
+corner. Every figure on this page names the run that made it. Runs are
+``signoff sim signoff/eldcol.toml BENCH --corner CORNER -j 1`` on the
+schematic, abbreviated here as BENCH at CORNER. The row sf, 1.95 V, 0 C is
+``--corner fn_sp_cold --at vdd=1.95``. Scratch copies of a bench were run with
+``signoff sim`` on a scratch configuration that includes
+signoff/eldcol.limits.toml and the same ``[library]`` as signoff/eldcol.toml.
 
 Pair equations
 --------------
@@ -32,109 +42,154 @@ stays saturated while
 
    V_S - V_DS,switch >= V_DSAT,tail,   V_S = V_DL - V_GS,n
 
+where V_DS,switch is the drop across the tail switch.
+
 Sizes
 -----
 
-============= ==================== ==================================================
-Device        Size (um)            Reason
-============= ==================== ==================================================
-pair          2 x 1.5 / 0.5 a side offset, common-centroid fingers, low resolved node
-PMOS latch    10 / 0.15            carries the whole tail current after resolution
-tail switch   4 / 0.15             placed above the source, 35 to 55 mV drop
-tail source   6 / 0.5              six times the bias diode
-output reset  0.42 / 0.15          minimum, to limit the sae kick on y and yb
-equalizer     0.42 / 0.15          as the reset devices
-bias resistor 0.35 / 100           res_high_po, about 10 uA at tt
-bias diode    1 / 0.5              sets vbias
-decoupling    2 x 8 / 8            NMOS gate capacitance on vbias
-============= ==================== ==================================================
+==================== ======================== ==============================================
+Device               Size (um)                Reason
+==================== ======================== ==============================================
+pair                 2 x 1.5 / 0.5 a side     offset, common-centroid fingers
+PMOS latch           4 / 0.15                 regeneration, high node held once resolved
+tail switch          2 / 0.15                 on ``sae``, above the source to keep ``vbias`` quiet
+tail source          4 / 0.5                  four times the bias diode
+output reset         0.42 / 0.15              minimum, to limit the ``sae`` kick on y and yb
+equalizer            0.42 / 0.15              as the reset devices
+completion pair      1 / 0.5                  long channel, little mismatch
+completion switches  2 / 0.15, 1.5 / 0.15     on ``sae_late`` and ``sae``
+delay, first stage   0.42 / 0.15, 0.42 / 0.15 small load on ``sae``
+delay, second stage  0.84 / 0.8, 0.42 / 0.8   sets the delay
+precharge            0.6 / 0.15, 0.6 / 0.15   restores the bitlines, small load on ``pcb``
+precharge equalizer  0.42 / 0.15              trims the difference left by the precharge
+bias resistor        0.35 / 100               res_high_po, about 10 uA at tt
+bias diode           1 / 0.5                  sets ``vbias``
+decoupling           2 x 8 / 8                NMOS gate capacitance on ``vbias``
+==================== ======================== ==============================================
 
-The pair's gate capacitance on ``dl`` is 1.9 fF while ``sae`` is low, which
-is the load during bitline development, and 10.6 fF once the tail conducts
-(operating-point cgg of the two fingers at tt, in a scratch deck of the
-column slice).
+Inverters are given as PMOS, then NMOS. The output latch's input inverters
+are 1 / 0.15 um over 0.42 / 0.5 um, skewed to trip high.
+
+The pair's gate capacitance on ``dl`` (operating-point cgg of the two fingers)
+is 1.9 fF while ``sae`` is low, which is the load during bitline development,
+and 9.4 fF in the balanced sensing state with the tail conducting. The bias
+diode carries 9.7 uA. These figures are from a scratch copy of the headroom
+deck at tt, with one more amplifier whose ``sae`` is tied low.
 
 Operating points
 ----------------
 
 The headroom bench ties the latch nodes of one amplifier so that its operating
 point is the balanced, metastable one, with both inputs at VDD and ``sae``
-high. Seven more amplifiers share the bias. The table gives what the bench
-prints (headroom at each corner, and ``--corner fn_sp_cold --at vdd=1.95`` for
-the sf row).
+high. A 0 V source holds that amplifier's ``sae_late`` low, so the operating
+point is the sensing phase, with the completion latch off. Seven more
+amplifiers share the bias. The table gives what the bench prints (headroom at
+each corner).
 
-=============== =========== ======== =============== ========== =============== ================
-Corner          I_tail (uA) V_S (mV) \|V_GS,p\| (mV) V_t,n (mV) ICM margin (mV) Tail margin (mV)
-=============== =========== ======== =============== ========== =============== ================
-tt              72.2        785      817             797        -20             556
-ss_cold         57.3        577      916             801        -115            381
-ff_hot          84.8        939      636             755        +119            662
-sn_fp_hot       53.3        635      612             758        +146            391
-fn_sp_cold      64.6        589      924             748        -176            396
-sf, 1.95 V, 0 C 91.8        874      950             796        -154            651
-=============== =========== ======== =============== ========== =============== ================
+=============== =========== ======== =============== ========== =============== ================ ================= =============
+Corner          I_tail (uA) V_S (mV) \|V_GS,p\| (mV) V_t,n (mV) ICM margin (mV) Tail margin (mV) Switch drop (mV)  vbias (mV)
+=============== =========== ======== =============== ========== =============== ================ ================= =============
+tt              45.4        818      854             803        -51             564              77                831
+ss_cold         35.3        591      946             804        -142            378              62                835
+ff_hot          54.8        985      684             763        +79             678              83                819
+sn_fp_hot       33.8        675      647             765        +119            395              91                816
+fn_sp_cold      40.5        589      961             748        -212            387              45                797
+sf, 1.95 V, 0 C 57.8        884      992             798        -195            646              58                833
+=============== =========== ======== =============== ========== =============== ================ ================= =============
 
-The tail source is saturated with at least 380 mV to spare at every corner.
-The upper common-mode limit is not met at the precharge level at tt, ss_cold
-and the sf corners, so the pair enters triode as the latch nodes fall to
-their balanced level. This was expected from the kit's thresholds (V_t,n of
-0.75 to 0.80 V at the pair's source voltage against \|V_t,p\| of 0.64 to
-0.81 V), and the design relies on regeneration with the pair in triode. The
+The tail source is saturated with at least 378 mV to spare at every corner.
+The upper common-mode limit is not met at the precharge level at tt, ss_cold,
+fn_sp_cold and sf, 1.95 V, 0 C, so the pair enters triode as the latch nodes
+fall to their balanced level. This follows from the kit's thresholds (V_t,n of
+0.75 to 0.80 V at the pair's source voltage against \|V_GS,p\| of 0.65 to
+0.99 V), and the design relies on regeneration with the pair in triode. The
 offset and resolution figures below are measured in that condition.
 
 Resolved levels
 ---------------
 
-After resolution the low latch node sits at the pair's common source, about
-V_DLB - V_GS,n, not at ground. The winning pair device carries no current at
-rest, and the losing device carries the whole tail current through the PMOS on
-the high side. The output latch reads ``y`` and ``yb`` with input gates skewed
-to trip near 0.6 VDD. The headroom bench draws ``dlb`` down by the 90 mV
-floor, where the low node sits highest, and prints both levels about 1.2 ns
-after ``sae`` rises.
+The tail conducts until ``sae`` falls, so the pair alone takes the low node
+only down to a little above its common source. The completion latch pulls it
+further once ``sae_late`` has risen, and only for what is left of the sense
+pulse. The levels that the output latch sees are therefore those at the end of
+a real pulse from the control block.
 
-=============== ================== ============= =============== ============== ================
-Corner          Trip, 0.6 VDD (mV) Low node (mV) Trip - low (mV) High node (mV) High - trip (mV)
-=============== ================== ============= =============== ============== ================
-tt              1080               643           437             1738           658
-ss_cold         960                489           471             1512           552
-ff_hot          1170               770           400             1899           729
-sn_fp_hot       960                501           459             1566           606
-fn_sp_cold      960                518           442             1327           367
-sf, 1.95 V, 0 C 1170               767           403             1825           655
-=============== ================== ============= =============== ============== ================
+They were measured in a scratch copy of the column bench, which reads a 0 and
+then a 1 through the real control chain, with measures added for ``y``,
+``yb``, the pair's common source and ``sae_late``. The levels are taken as
+``sae`` falls through 0.9 VDD, the end of the pulse. The copy used a 20 ps
+step ceiling, because with the bench's own 0.5 ns ceiling the low node came
+out up to 120 mV away (at sn_fp_hot) and the pulse up to 32 ps longer. The
+trip points (input equal to output) are from a scratch deck of one output
+latch, a DC sweep of ``set_b`` with ``reset_b`` at VDD, run with signoff at
+each corner. The ``reset_b`` inverter is equal. The lead is the time from the
+low node crossing the trip point to the end of the pulse, from the same copy
+given each corner's trip point (``--at trip=``). The table gives the read of
+0, which has the higher low node, the lower high node and the shorter lead at
+every corner.
 
-Two sizing choices hold these levels. A pair at L = 0.5 has a larger overdrive
-at the same tail current than one at L = 0.15, and the kit's nfet_01v8
-threshold is also lower at L = 0.5, but the overdrive wins, so the low node
-sits about 0.2 V lower than with a 2 x 4 / 0.15 um pair (770 mV against
-980 mV at sf, 1.95 V, 0 C in the sizing runs). The PMOS latch must then supply
-the tail current at V_SG = VDD - V_low, which is smallest with slow PMOS and
-cold, so it is 10 um wide. With a 2 x 4 / 0.15 um pair and an 8 um latch the
-high node stayed at 0.70 V at fn_sp_cold and neither node resolved at sf,
-1.95 V, 0 C.
+=============== ========= =========== ========= ========== ========= ============ ========= ========== ===========
+Corner          Trip (mV) Source (mV) Low node  Trip - low Lead (ps) ``sae_late`` Low,      High node  High - trip
+                                      (mV)      (mV)                 at end (mV)  ``sae``   (mV)       (mV)
+                                                                                  held (mV)
+=============== ========= =========== ========= ========== ========= ============ ========= ========== ===========
+tt              929       595         705       224        30        1233         419       1615       686
+ss_cold         778       432         545       233        102       1017         334       1462       684
+ff_hot          1098      709         829       269        29        1364         488       1787       688
+sn_fp_hot       945       492         876       69         13        1117         321       1428       483
+fn_sp_cold      718       411         496       222        106       889          476       1451       733
+sf, 1.95 V, 0 C 917       597         601       316        41        1331         521       1777       860
+=============== ========= =========== ========= ========== ========= ============ ========= ========== ===========
+
+The source column is the pair's common source in the same read. The column
+"Low, ``sae`` held" is what the headroom bench prints as ``low_mv``, the low
+node of an amplifier given the 90 mV floor, 1.2 ns after ``sae`` rises and
+with ``sae`` held high, so the completion latch has had time to act. The trip
+points lie between 0.45 VDD (fn_sp_cold) and 0.59 VDD (sn_fp_hot).
+
+The low node is still falling steeply when the pulse ends. In the same copy it
+was 1204 mV 100 ps before the end at sn_fp_hot and 1243 mV at tt, so the
+margins above are set by the pulse length more than by a settled level. The
+low node crosses the trip point only 13 ps before the end at sn_fp_hot and
+about 30 ps before it at tt and ff_hot. ``sae_late`` has passed VDD/2 before
+the end at every corner, so the completion latch acts at each, but only for
+the last 0.04 ns (fn_sp_cold) to 0.09 ns (sn_fp_hot). At sn_fp_hot the low
+node ends 384 mV above the pair's common source and 69 mV below the trip
+point. At every other corner it ends 4 to 120 mV above the common source. The
+column bench still reads correctly at every corner
+(``read_failures`` = 0).
 
 Resolution and sense enable
 ---------------------------
 
 The headroom bench prints the time from ``sae`` at VDD/2 to the falling node at
-0.6 VDD with a 90 mV input (``t_resolve_ns``).
+0.6 VDD with a 90 mV input (``t_resolve_ns``) and the ``vbias`` kick, the
+largest excursion of ``vbias`` from its level before ``sae`` while the eight
+tails switch. The completion delay is the time from ``sae`` to ``sae_late`` of
+the same amplifier, both at VDD/2. It was measured twice, in a scratch copy of
+the headroom deck (90 mV input, ``sae`` from a kit buffer) and in the scratch
+copy of the column bench (real control chain), where the sense pulse is also
+measured between its crossings of VDD/2.
 
-============== ==== ======= ====== ========= ========== ===============
-Corner         tt   ss_cold ff_hot sn_fp_hot fn_sp_cold sf, 1.95 V, 0 C
-============== ==== ======= ====== ========= ========== ===============
-t_resolve (ns) 0.30 0.39    0.32   0.44      0.32       0.23
-============== ==== ======= ====== ========= ========== ===============
+=============== ================ ===================== ===================== ============== ===============
+Corner          t_resolve (ns)   Completion delay,     Completion delay,     Sense pulse    vbias kick (mV)
+                                 headroom (ns)         column (ns)           (ns)
+=============== ================ ===================== ===================== ============== ===============
+tt              0.34             0.34                  0.30                  0.42           12.3
+ss_cold         0.43             0.58                  0.47                  0.62           10.2
+ff_hot          0.27             0.25                  0.23                  0.34           14.6
+sn_fp_hot       0.47             0.45                  0.37                  0.53           11.4
+fn_sp_cold      0.35             0.50                  0.46                  0.56           10.7
+sf, 1.95 V, 0 C 0.25             0.27                  0.26                  0.37           13.1
+=============== ================ ===================== ===================== ============== ===============
 
-The access budget allows 0.30 ns. It is met at tt and at sf, 1.95 V, 0 C,
-and missed by up to 0.14 ns at sn_fp_hot. The bench uses a 20 ps step ceiling,
-because with 0.5 ns the latch's regeneration is stepped over.
-
-The ``sae`` pulse must also outlast the output latch's capture. A scratch deck
-of the column slice and the output latch, reading a 1 and then a 0 with the
-90 mV floor and a kit buffer on ``sae``, captured both reads at tt with a pulse
-of 0.55 ns, at fn_sp_cold with 0.6 ns, at sn_fp_hot with 0.65 ns and at
-ss_cold only with 0.7 ns. A pulse of 0.5 ns failed at every corner.
+The access budget allows 0.30 ns. It is met at ff_hot and sf, 1.95 V, 0 C,
+and missed by 0.04 ns at tt, 0.05 ns at fn_sp_cold, 0.13 ns at ss_cold and
+0.17 ns at sn_fp_hot. With the 90 mV input the completion latch turns on
+before the falling node reaches 0.6 VDD at ff_hot (by 0.02 ns) and sn_fp_hot
+(by 0.02 ns), and together with it at tt, so its mismatch can enter the
+decision there. The headroom bench uses a 20 ps step ceiling, because with
+0.5 ns the latch's regeneration is stepped over.
 
 Offset
 ------
@@ -142,72 +197,80 @@ Offset
 The offset is the input difference V(BL0) - V(BLB0) at which the decision
 changes, so a positive offset means that ``dl`` must be higher than ``dlb`` by
 that amount before ``y`` falls (a read of 1). The offset bench precharges the
-slice, reads a 0 to set the output latch, applies the input difference about
-a level 75 mV below VDD through 10 kOhm, fires ``sae``, and compares ``y`` with
-``yb`` 0.75 ns later. Fourteen bisection steps over +-96 mV resolve the flip
-point to 12 uV. Each step is a separate transient of the same sample, because
-the mismatch draw is kept across ``alterparam`` and ``reset``.
+slice, reads a 0, applies the input difference about a level 75 mV below VDD
+through 10 kOhm, fires ``sae``, and compares ``y`` with ``yb`` at 7.9 ns,
+about 0.8 ns later. ``sae`` stays high, so the completion latch fires as in a
+read. Fourteen bisection steps over +-96 mV resolve the flip point to 12 uV.
+Each step is a separate transient of the same sample, because the mismatch
+draw is kept across ``alterparam`` and ``reset``.
 
 The kit's nfet_01v8 threshold mismatch per device is 3.356 mV um / sqrt(W L)
 times (0.064/L + 0.992)(0.245/W + 0.965)(0.056/(W L) + 0.999). For a
 1.5 / 0.5 um finger the factor is 1.36 and sigma(V_t) is 5.3 mV, so two fingers
-a side give sigma(Delta V_t) = 5.3 mV across the pair. A 2 x 4 / 0.15 um pair
-would give 6.9 mV. The PMOS latch (sigma(Delta V_t) = 6.8 mV for 10 / 0.15 um)
-moved the offset by 0.2 mV per mV in a nominal run at tt with a 10 mV gate
-offset on one latch device, so it adds about 1.4 mV in quadrature, and the
-estimate is 5.5 mV.
+a side give sigma(Delta V_t) = 5.3 mV across the pair. The pfet_01v8 term is
+5.856 mV um / sqrt(W L), so the 4 / 0.15 um PMOS latch has sigma(Delta V_t) =
+10.7 mV, and the 1 / 0.5 um completion pair 10.1 mV. The sensitivities were
+measured in a scratch copy of the offset deck whose amplifier has a 10 mV
+source in series with the gate of one device (``--at vos3=0.01`` and
+``--at vos10=0.01``).
 
-=============== ======= ========== ========= ============ ===================================
-Corner          Samples Sigma (mV) Mean (mV) Nominal (mV) Run
-=============== ======= ========== ========= ============ ===================================
-tt              40      5.88       8.88      9.09         offset at tt
-ss_cold         40      5.69       6.97      7.20         offset at ss_cold
-fn_sp_cold      40      5.87       7.56      7.88         offset at fn_sp_cold
-ff_hot          0                            11.21        offset at ff_hot, --samples 0
-sn_fp_hot       0                            8.23         offset at sn_fp_hot, --samples 0
-sf, 1.95 V, 0 C 0                            10.25        offset at fn_sp_cold, --at vdd=1.95
-=============== ======= ========== ========= ============ ===================================
+========== ============================ ================================ ============ ============
+Corner     PMOS latch, per 10 mV (mV)   Completion pair, per 10 mV (mV)  Latch term   Completion
+                                                                         (mV)         term (mV)
+========== ============================ ================================ ============ ============
+tt         1.04                         1.51                             1.1          1.5
+fn_sp_cold 1.75                         0.63                             1.9          0.6
+========== ============================ ================================ ============ ============
 
-The sigma meets the specification's 10 mV limit at the three locked corners and the
-6 mV stretch goal with little room. The mean is not the amplifier's own. With
-the output latch removed the nominal offset at tt is -0.006 mV. The NAND latch
-on ``y`` and ``yb`` loads the two nodes differently according to the value it
-holds, because only the side whose output will switch feeds its swing back
-through the input gate's overlap capacitance. After a read of 0 the amplifier
-favours another 0 by 9.1 mV, and after a read of 1 it favours a 1 by 9.7 mV
-(nominal runs at tt with each read first). With an input
-PMOS of 3 um in an earlier version of the output latch this shift was 31 mV.
-Identical inverters on ``y`` and ``yb`` ahead of the latch removed it in a
-scratch run (0.006 mV). Every read in the checkerboard run toggles Q, so every
-read sees this shift against it, and the budget below carries it.
+Added in quadrature to the pair's 5.3 mV, they give an estimate of 5.6 mV at
+both corners. The completion pair weighs more at tt than at fn_sp_cold,
+because at tt it turns on as the falling node passes 0.6 VDD, and at
+fn_sp_cold 0.15 ns later (scratch copy of the headroom deck, above).
+
+=============== ======= ========== ========= ============ ===============================================
+Corner          Samples Sigma (mV) Mean (mV) Nominal (mV) Runs
+=============== ======= ========== ========= ============ ===============================================
+tt              40      6.14       -0.18     0.006        offset at tt, --samples 40 and 0
+ss_cold         40      5.75       -0.18     0.006        offset at ss_cold, --samples 40 and 0
+fn_sp_cold      40      6.12       -0.26     0.006        offset at fn_sp_cold, --samples 40 and 0
+ff_hot          0                            0.006        offset at ff_hot, --samples 0
+sn_fp_hot       0                            0.006        offset at sn_fp_hot, --samples 0
+sf, 1.95 V, 0 C 0                            -0.006       offset at fn_sp_cold, --at vdd=1.95 --samples 0
+=============== ======= ========== ========= ============ ===============================================
+
+Every nominal search ended in the 12 uV interval next to zero. The sigma
+meets the specification's 10 mV limit at the three locked corners. It meets
+the 6 mV stretch goal at ss_cold and misses it at tt and fn_sp_cold. The mean
+is within 0.3 mV of zero, because the output latch loads ``y`` and ``yb``
+equally whatever it holds (doc/failures.rst, "Sense amplifier").
 
 Noise
 -----
 
-The noise bench linearizes the amplifier about its balanced state with ``sae``
-high, with a 1 H coil tying the latch nodes for the operating point only, and
-refers the noise of ``v(y, yb)`` to a source in series with ``dl``. The band
-runs from 1 MHz to 1/(4 tau) = 830 MHz, with tau = 0.30 ns, the resolution
-time at tt. The runs used ngspice's Sparse 1.3 solver, as their logs state,
+The noise bench linearizes one amplifier about its balanced state with ``sae``
+high and its ``sae_late`` held low, with a 1 H coil tying the latch nodes for
+the operating point only, and refers the noise of ``v(y, yb)`` to a source in
+series with ``dl``. The band runs from 1 MHz to 1/(4 tau) = 830 MHz, with
+tau = 0.30 ns, which the bench fixes. The runs used ngspice's Sparse 1.3 solver, as their logs state,
 not KLU, which breaks .noise. This is a .noise estimate, because ngspice has
 no periodic noise analysis and its devices are silent in transient.
 
 ========== =========== ==================== ===================
 Corner     vn (uV rms) vbias noise (uV rms) Run
 ========== =========== ==================== ===================
-tt         787         150                  noise at tt
-ss_cold    1017        143                  noise at ss_cold
-ff_hot     812         158                  noise at ff_hot
-sn_fp_hot  866         149                  noise at sn_fp_hot
-fn_sp_cold 1227        145                  noise at fn_sp_cold
+tt         903         150                  noise at tt
+ss_cold    1357        143                  noise at ss_cold
+ff_hot     830         158                  noise at ff_hot
+sn_fp_hot  907         150                  noise at sn_fp_hot
+fn_sp_cold 1680        145                  noise at fn_sp_cold
 ========== =========== ==================== ===================
 
-The latch PMOS devices, the pair and the 5 kOhm source resistances that stand
-for the mux contribute about equally. The estimate exceeds the 1 mV rms
-budget at ss_cold and fn_sp_cold, where the pair is deepest in triode at the
-balanced point and the gain ahead of the latch is lowest. The bias resistor makes
-noise: in a scratch .noise run at tt with a contribution summary, its body
-gave 19.8 uV rms at ``vbias`` and the diode NMOS 148 uV rms. Noise on
+The estimate exceeds the 1 mV rms budget at ss_cold and fn_sp_cold, where the
+pair is deepest in triode at the balanced point and the gain ahead of the
+latch is lowest. In a scratch copy of the noise deck at fn_sp_cold with a
+contribution summary, the four pair fingers gave 1.32 mV rms, the PMOS latch
+0.98 mV rms and the two 5 kOhm source resistances that stand for the mux
+0.35 mV rms, which is 62 %, 34 % and 4 % of the noise power. Noise on
 ``vbias`` is common to both sides and does not enter ``vn``.
 
 Budget against the bitline differential
@@ -216,30 +279,54 @@ Budget against the bitline differential
 ================================================== ============== ============
 Term                                               Worst measured Plan
 ================================================== ============== ============
-Offset, \|mean\| + 6 sigma (tt, after a read of 1) 45.0 mV        60 mV + mean
-Noise, 6 sigma of the .noise estimate (fn_sp_cold) 7.4 mV         6 mV
+Offset, \|mean\| + 6 sigma (fn_sp_cold)            37.0 mV        60 mV + mean
+Noise, 6 sigma of the .noise estimate (fn_sp_cold) 10.1 mV        6 mV
 Leakage of 15 unselected cells, ff_hot             5 mV           5 mV
 Coupling from the neighbour column and kickback    10 mV          10 mV
-Sum                                                67.4 mV        81 mV + mean
+Sum                                                62.1 mV        81 mV + mean
 Cell-current mismatch, -3 sigma                    33 %           33 %
-Required differential, sum / 0.67                  101 mV         121 mV
+Required differential, sum / 0.67                  93 mV          121 mV
 ================================================== ============== ============
 
-The offset and noise terms are measured here, with the 9.7 mV nominal shift
-after a read of 1 as the mean and the sigma at tt. The leakage, coupling and
-cell-current terms are the plan's. The required differential of 101 mV is above
-the specification's 90 mV floor and below the 150 mV design target. If the
-output latch's hysteresis is removed the offset term falls to about 35 mV and
-the requirement to about 86 mV.
+The offset and noise terms are measured here, and the worst of each falls at
+fn_sp_cold, where tt gives the same offset term. The leakage, coupling and
+cell-current terms are the plan's. The required differential of 93 mV is
+above the specification's 90 mV floor and below the 150 mV design target. The
+noise term is 4 mV over the plan's and the offset term 23 mV under it.
+
+The column bench prints the smaller of the two reads' differentials at the
+amplifier's gates as ``sae`` crosses VDD/2 (``bl_diff_mv``, column at each
+corner with ``--samples 0``).
+
+=============== ================== ================== =================
+Corner          bl_diff_mv (mV)    Required (mV)      Ratio
+=============== ================== ================== =================
+tt              375                93                 4.0
+ss_cold         414                93                 4.5
+ff_hot          287                93                 3.1
+sn_fp_hot       216                93                 2.3
+fn_sp_cold      476                93                 5.1
+sf, 1.95 V, 0 C 475                93                 5.1
+=============== ================== ================== =================
+
+The differential exceeds the required one and the 150 mV target at every
+corner, by the least at sn_fp_hot.
 
 Not run
 -------
 
-The offset bench was run with mismatch at the three locked corners only, and
-at ff_hot, sn_fp_hot and sf, 1.95 V, 0 C without mismatch. The extracted
-slice has not been simulated. The headroom bench was also run at the
-crossings ss, 1.6 V, 85 C (``--corner ss_cold --at temp=85``) and ff, 1.6 V,
-85 C (``--corner ff_hot --at vdd=1.6``). The first gave an ICM margin of
--13 mV, a tail margin of 380 mV, levels of 505 and 1550 mV and 0.40 ns, and the
-second +103 mV, 427 mV, 527 and 1556 mV and 0.35 ns. The noise bench was not run at sf,
-1.95 V, 0 C.
+Every figure is from the schematic. The extracted slice has not been
+simulated. The following were not run for the current circuit.
+
+* The offset bench with mismatch at ff_hot, sn_fp_hot and sf, 1.95 V, 0 C
+  (nominal runs only there), and with a second seed at any corner.
+* The noise bench at sf, 1.95 V, 0 C.
+* The headroom bench at the crossings ss, 1.6 V, 85 C and ff, 1.6 V, 85 C.
+* The resolved levels at the end of a real sense pulse with mismatch, and with
+  the differential at the 90 mV floor or the 150 mV target. The column bench
+  gives 216 to 476 mV, and the headroom bench applies the floor with ``sae``
+  held high.
+* The trip points of the output latch's inverters in transient, and with
+  mismatch. The scratch deck is a DC sweep of the ``set_b`` inverter alone.
+* The latch and completion-pair sensitivities at any corner but tt and
+  fn_sp_cold, and the noise contribution summary at any corner but fn_sp_cold.

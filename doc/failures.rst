@@ -73,10 +73,26 @@ Crowbar current through the output reset
    With the completion switch on the delayed enable alone, it stayed on for
    the length of the delay after ``sae`` fell, while the output reset and
    equalizer pulled the nodes up through it. The slices drew 2.46 pJ per read
-   at tt (scratch energy deck with a supply for each kind of block). ``sae`` was
-   put in series with the completion switch, and a second tail switch cuts the
-   tail once the completion latch holds the result, which brought the slices
-   to 1.35 pJ.
+   at tt (scratch energy deck of four reads with a supply for each kind of
+   block). ``sae`` was put in series with the completion switch.
+
+Tail cut-off left the pair conducting
+   A second tail switch that opened when the completion latch fired was meant
+   to stop the tail current. Once the tail was cut, the pair's common source
+   floated and both pair devices conducted from the high node into the low
+   node, about 100 uA per amplifier at tt, which held the low node at 0.36 to
+   0.57 V (headroom bench). PMOS switches between the pair and the latch,
+   opened by the delayed enable, stopped that current but loaded the delayed
+   enable so heavily that the energy deck rose from 3.65 to 4.03 pJ. Both were
+   removed, and the tail now conducts for the whole sense pulse.
+
+Sense pulse too short for the completion latch
+   With the delayed enable buffered for the switches above, it rose 0.4 ns
+   after ``sae`` at tt and the 0.48 ns pulse ended before the latch could act,
+   so no read captured (column bench at every corner). With the switches gone
+   the delay is about 0.3 ns, and the pulse now ends at the thirteenth chain
+   stage, about 0.2 ns later than before, so that the low node reaches 0.07 to
+   0.27 V at every corner (scratch energy deck of the whole macro).
 
 Step ceiling too coarse for regeneration
    With a 0.5 ns step ceiling ngspice stepped over the latch's regeneration,
@@ -124,20 +140,36 @@ Read wordline pulse swallowed
    (column bench). The timer is now set by ``wle`` itself and held until CLK
    falls, so the wordline gets a full pulse at every corner.
 
+Read wordline too short in the whole macro
+   A faster timer (wider complex-gate pull-up and AOI pull-down, a 5 um
+   ``wle`` pull-down and a 3 um wordline pull-down) cut the bitline
+   differential from 541 to 390 mV at tt in the column bench, which passed at
+   every corner. In the whole macro, with its real decoder loads, the wordline
+   then peaked at only 1.08 to 1.20 V at ss_cold, sn_fp_hot and fn_sp_cold and
+   no read captured (scratch energy deck of the whole macro). The timer went
+   back to its slower sizing.
+
 Read energy above the limit
    The array run at tt drew 4.13 pJ per read before the fixes above, against
-   the specification's 3.0 pJ. The fixes below brought the scratch energy deck
-   (four reads at tt, whole macro, a supply for each kind of block) from
-   5.06 pJ to 3.52 pJ, in three attempts:
+   the specification's 3.0 pJ. These attempts were made, each checked with the
+   scratch energy deck (four reads at tt, whole macro, a supply for each kind
+   of block):
 
-   1. The completion switch stack and the tail cut-off above (slices from 2.46
-      to 1.35 pJ, total 3.84 pJ).
+   1. The completion switch stack and a tail cut-off (slices from 2.46 to
+      1.35 pJ, total 3.84 pJ). The cut-off was later removed, as above.
    2. Precharge devices from 1.5 / 1.5 / 1 um to 0.84 / 0.84 / 0.5 um and a
       PMOS latch of 4 um rather than 10 um (control from 1.73 to 1.51 pJ).
-   3. The tail current from 72 to 48 uA, narrower tail switches and a smaller
+   3. The tail current from 72 to 45 uA, narrower tail switches and a smaller
       Q buffer (total 3.52 pJ).
+   4. A faster read wordline timer (3.10 pJ), withdrawn because reads failed
+      in the whole macro, as above.
+   5. Precharge devices of 0.6 / 0.6 / 0.42 um and smaller precharge and
+      ``sae`` drivers, which were kept. A 34 uA tail failed a read at ss_cold
+      in the column bench, and 0.6 um pull-ups in the output latch's input
+      inverters failed reads in the whole macro, both tried with the faster
+      timer of attempt 4, so both were undone.
 
-   The row stays pending with its best figure. What is left is about 1.4 pJ in
-   the control block (``sae``, ``pcb``, ``wle`` and the latch enables, measured
-   group by group), 1.2 pJ in the slices and 0.5 pJ in the output latches and
-   Q.
+   The longer sense pulse that the slow corners need costs about 0.3 pJ, and
+   the row stays pending with its figure from the array run. The energy deck
+   at tt now gives 1.4 pJ in the control block, 1.4 pJ in the slices and
+   0.5 pJ in the output latches and Q.

@@ -34,6 +34,8 @@ xc8 d7 d8 vdd vss control_stage
 xc9 d8 d9 vdd vss control_stage
 xc12 d9 d10 vdd vss control_stage
 xc13 d10 d11 vdd vss control_stage
+xc14 d11 d12 vdd vss control_stage
+xc15 d12 d13 vdd vss control_stage
 
 * read wordline timer, done_b = not (wle or (done and clk_i))
 * Set by wle itself and held until clk falls, so the read wordline is a full pulse
@@ -79,16 +81,16 @@ xmn96 d4_x d4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1
 xmp97 sae_s d4_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmn97 sae_s d4_x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* sense enable pulse, rd and sae_s and d11
+* sense enable pulse, rd and sae_s and d13
 xmp17 sae_b rd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp18 sae_b sae_s vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp19 sae_b d11 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp19 sae_b d13 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn17 sae_b sae_s s18 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.22 pd=3.58 ps=1.8
-xmn18 s18 d11 s19 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.22 as=0.22 pd=1.8 ps=1.8
+xmn18 s18 d13 s19 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.22 as=0.22 pd=1.8 ps=1.8
 xmn19 s19 rd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.22 as=0.44 pd=1.8 ps=3.58
-* eight tail switches and their wire
-xmp20 sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn20 sae sae_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* eight amplifiers (tail switch, reset, completion switch and delay) and the wire
+xmp20 sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn20 sae sae_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wordline fall as seen at the far row, wle through two slow stages
 xc10 wle wle_x vdd vss control_stage
@@ -106,9 +108,9 @@ xmp23 idle sae idle_b vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.44 as=0.87 pd=
 xmn21 idle clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xmn22 idle wle_d vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xmn23 idle sae vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-* 48 precharge gates and the wire along the array, about 100 fF, on the rising edge
-xmp24 pc_a idle vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=1.45 pd=20.58 ps=10.3
-xmp25 pcb ce_b pc_a vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=1.45 as=2.9 pd=10.3 ps=20.58
+* 48 precharge gates and the wire along the array, about 70 fF, on the rising edge
+xmp24 pc_a idle vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=1.02 pd=14.58 ps=7.3
+xmp25 pcb ce_b pc_a vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=1.02 as=2.03 pd=7.3 ps=14.58
 xmn24 pcb idle vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn25 pcb ce_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

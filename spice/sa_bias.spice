@@ -4,7 +4,7 @@
 * about 10 ua at tt from 325 ohm/sq poly
 xr1 vdd vbias vss sky130_fd_pr__res_high_po w=0.35 l=100
 
-* diode, one sixth of each amplifier's tail source
+* diode, one quarter of each amplifier's tail source
 xm1 vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * decoupling, 128 um2 of gate, holds vbias within 25 mV as the eight tails switch

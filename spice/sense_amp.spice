@@ -9,9 +9,8 @@ xm1b y dl cs vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.23 pd=3.58 ps
 xm2a yb dlb cs vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.23 pd=3.58 ps=1.8
 xm2b yb dlb cs vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.23 pd=3.58 ps=1.8
 
-* latch. The losing side's pmos carries the whole tail current after resolution,
-* so it is wide enough to hold the high node 0.3 v above the output latch's trip
-* point at fn_sp_cold.
+* latch. The losing side's pmos carries the tail current after resolution, so it
+* must hold the high node well above the output latch's trip point at fn_sp_cold.
 xm3 y yb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm4 yb y vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -21,32 +20,27 @@ xm6 yb sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 xm7 y sae yb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * tail switch above the source. Below it, the source's gate capacitance dragged
-* vbias down by about 40 mV as the eight tails turned on. The second switch cuts
-* the tail once the completion latch holds the result, which saves about half of
-* the amplifier's read energy.
-xm9 cs sae tail_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.3 pd=4.58 ps=2.3
-xm17 tail_a sae_late_b tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.3 pd=2.3 ps=2.3
-* tail source, four times the bias diode, about 48 ua at tt
+* vbias down by about 40 mV as the eight tails turned on.
+xm9 cs sae tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.3 pd=4.58 ps=2.3
+* tail source, four times the bias diode, about 45 ua at tt
 xm8 tail vbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.6 as=1.16 pd=4.3 ps=8.58
 
 * completion latch
-* The resolved low node stops at the pair's common source, 0.6 to 1.3 V across the
-* corners, which is too near the output latch's trip point. Once the pmos latch has
-* decided, a cross-coupled nmos pair switched by a delayed sae pulls that node to
-* ground. It turns on about 0.3 ns after sae at tt, when y and yb are already
-* several hundred mV apart, so its own mismatch does not enter the decision.
+* The resolved low node stops at the pair's common source, near the output latch's
+* trip point at some corners. Once the pmos latch has decided, a cross-coupled nmos
+* pair switched by a delayed sae pulls that node to ground for the rest of the
+* sense pulse. It turns on about 0.3 ns after sae at tt, so with a small input its
+* own mismatch enters the decision, at about 0.15 mV per mV.
 xm10 y yb lat vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.15 pd=2.58 ps=1.3
 xm11 yb y lat vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.15 pd=2.58 ps=1.3
 * sae in the stack as well, so the latch lets go at once when sae falls rather than
 * fighting the output reset for the length of the delay
 xm12 lat sae_late lat_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.3 pd=2.3 ps=2.3
 xm18 lat_a sae vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.22 as=0.44 pd=1.8 ps=3.58
-* local delay and the tail's cut-off. A small first stage keeps the load on sae
+* local delay. A small first stage keeps the load on sae
 * low, and the long second stage sets the delay.
 xm13 sae_d sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm14 sae_d sae vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm15 sae_late sae_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xm16 sae_late sae_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm19 sae_late_b sae_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm20 sae_late_b sae_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends sense_amp
