@@ -60,11 +60,11 @@ while step < 14
   else
     set lower = $middle
   end
+  rusage time
   destroy all
   let step = step + 1
 end
 let offset = 1000*($lower + $upper)/2
 echo "offset_mv = $&offset"
-rusage time
 .endc
 .end

@@ -14,24 +14,24 @@ Block ports
 Every block is one subcircuit in one file under ``spice/``. NMOS bodies tie to
 ``vss`` and PMOS bodies to ``vdd``.
 
-============== ======================= ===================================================================
-Block          File                    Ports
-============== ======================= ===================================================================
-bitcell        spice/bitcell.spice     bl blb wl vdd vss
-array          spice/array.spice       bl0 blb0 ... bl15 blb15 wl0 ... wl15 vdd vss (generated)
-precharge      spice/precharge.spice   bl blb pcb vdd
-column_mux     spice/column_mux.spice  bl0 blb0 bl1 blb1 dl dlb sel sel_b vdd vss
-sense_amp      spice/sense_amp.spice   dl dlb sae vbias y yb vdd vss
-sa_bias        spice/sa_bias.spice     vbias vdd vss
-column_slice   spice/column_slice.spice bl0 blb0 bl1 blb1 dl dlb pcb sel sel_b sae vbias y yb vdd vss
-write_driver   spice/write_driver.spice dl dlb d d_b wen vss
-input_latch    spice/input_latch.spice d en en_b q q_b vdd vss
-predecoder     spice/predecoder.spice  a0 a0_b a1 a1_b p0 p1 p2 p3 vdd vss
-row_decoder    spice/row_decoder.spice pa pb wle wl vdd vss
-control        spice/control.spice     clk ce we wle pcb sae wen open open_b vdd vss
-output_latch   spice/output_latch.spice set_b reset_b q vdd vss
-eldcol         spice/eldcol.spice      clk ce we a0 ... a4 d0 ... d7 q0 ... q7 vdd vss
-============== ======================= ===================================================================
+============== ========================== ======================================================================
+Block          File                       Ports
+============== ========================== ======================================================================
+bitcell        spice/bitcell.spice        bl blb wl vdd vss
+array          spice/array.spice          bl0 blb0 ... bl15 blb15 wl0 ... wl15 vdd vss (generated)
+precharge      spice/precharge.spice      bl blb pcb vdd
+column_mux     spice/column_mux.spice     bl0 blb0 bl1 blb1 dl dlb sel sel_b vdd vss
+sense_amp      spice/sense_amp.spice      dl dlb sae vbias y yb vdd vss
+sa_bias        spice/sa_bias.spice        vbias vdd vss
+column_slice   spice/column_slice.spice   bl0 blb0 bl1 blb1 dl dlb pcb sel sel_b sae vbias y yb vdd vss
+write_driver   spice/write_driver.spice   dl dlb d d_b wen vss
+input_latch    spice/input_latch.spice    d en en_b q q_b vdd vss
+predecoder     spice/predecoder.spice     a0 a0_b a1 a1_b p0 p1 p2 p3 vdd vss
+row_decoder    spice/row_decoder.spice    pa pb wle wl vdd vss
+control        spice/control.spice        clk ce we wle pcb sae wen open open_b vdd vss
+output_latch   spice/output_latch.spice   set_b reset_b q vdd vss
+eldcol         spice/eldcol.spice         clk ce we a0 ... a4 d0 ... d7 q0 ... q7 vdd vss
+============== ========================== ======================================================================
 
 Signal conventions
 ------------------
@@ -72,7 +72,7 @@ sense enable (``sae``) is timed by a chain of long-channel inverters from the
 clock and rises just after the wordline has fallen. The amplifier resolves,
 its completion latch pulls the low node to ground, the output latch captures
 the result and the Q buffer drives the pin. ``sae`` is a pulse of about
-0.75 ns at tt.
+0.56 ns at tt.
 
 In a write ``sae`` stays low, ``wen`` rises with the clock and the write
 driver pulls ``dl`` or ``dlb`` to ground through the mux. The wordline and
@@ -97,7 +97,7 @@ Hold of CE, WE, A, D        2.5 ns     inputs change at the falling edge in the 
 
 These are the conditions that the runs simulate, not characterised limits.
 Shorter high and low times have not been run. A read needs CLK high until the
-end of the sense pulse (about 1.2 ns after the edge at tt), and a write needs
+end of the sense pulse (about 1.4 ns after the edge at tt), and a write needs
 it until the cell has flipped (about 0.35 ns after the wordline's rise at tt,
 0.5 ns at sn_fp_hot).
 

@@ -117,28 +117,29 @@ a real pulse from the control block.
 They were measured in a scratch copy of the column bench, which reads a 0 and
 then a 1 through the real control chain, with measures added for ``y``,
 ``yb``, the pair's common source and ``sae_late``. The levels are taken as
-``sae`` falls through 0.9 VDD, the end of the pulse. The copy used a 20 ps
-step ceiling, because with the bench's own 0.5 ns ceiling the low node came
+``sae`` falls through 0.9 VDD, the end of the pulse, which the control block
+sets at chain tap d13. The copy used a 20 ps step ceiling, because with the
+bench's own 0.5 ns ceiling and the earlier, shorter pulse the low node came
 out up to 120 mV away (at sn_fp_hot) and the pulse up to 32 ps longer. The
 trip points (input equal to output) are from a scratch deck of one output
 latch, a DC sweep of ``set_b`` with ``reset_b`` at VDD, run with signoff at
 each corner. The ``reset_b`` inverter is equal. The lead is the time from the
 low node crossing the trip point to the end of the pulse, from the same copy
 given each corner's trip point (``--at trip=``). The table gives the read of
-0, which has the higher low node, the lower high node and the shorter lead at
-every corner.
+0, which has the higher low node and the shorter lead at every corner. The
+high nodes of the two reads differ by 3 mV at most.
 
 =============== ========= =========== ========= ========== ========= ============ ========= ========== ===========
 Corner          Trip (mV) Source (mV) Low node  Trip - low Lead (ps) ``sae_late`` Low,      High node  High - trip
                                       (mV)      (mV)                 at end (mV)  ``sae``   (mV)       (mV)
                                                                                   held (mV)
 =============== ========= =========== ========= ========== ========= ============ ========= ========== ===========
-tt              929       595         705       224        30        1233         419       1615       686
-ss_cold         778       432         545       233        102       1017         334       1462       684
-ff_hot          1098      709         829       269        29        1364         488       1787       688
-sn_fp_hot       945       492         876       69         13        1117         321       1428       483
-fn_sp_cold      718       411         496       222        106       889          476       1451       733
-sf, 1.95 V, 0 C 917       597         601       316        41        1331         521       1777       860
+tt              929       171         172       757        179       1606         419       1788       859
+ss_cold         778       72          78        699        336       1416         334       1592       814
+ff_hot          1098      283         270       828        148       1728         488       1930       831
+sn_fp_hot       945       236         231       715        209       1441         321       1586       640
+fn_sp_cold      718       49          56        661        318       1334         476       1593       875
+sf, 1.95 V, 0 C 917       110         114       803        171       1731         521       1938       1021
 =============== ========= =========== ========= ========== ========= ============ ========= ========== ===========
 
 The source column is the pair's common source in the same read. The column
@@ -147,17 +148,19 @@ node of an amplifier given the 90 mV floor, 1.2 ns after ``sae`` rises and
 with ``sae`` held high, so the completion latch has had time to act. The trip
 points lie between 0.45 VDD (fn_sp_cold) and 0.59 VDD (sn_fp_hot).
 
-The low node is still falling steeply when the pulse ends. In the same copy it
-was 1204 mV 100 ps before the end at sn_fp_hot and 1243 mV at tt, so the
-margins above are set by the pulse length more than by a settled level. The
-low node crosses the trip point only 13 ps before the end at sn_fp_hot and
-about 30 ps before it at tt and ff_hot. ``sae_late`` has passed VDD/2 before
-the end at every corner, so the completion latch acts at each, but only for
-the last 0.04 ns (fn_sp_cold) to 0.09 ns (sn_fp_hot). At sn_fp_hot the low
-node ends 384 mV above the pair's common source and 69 mV below the trip
-point. At every other corner it ends 4 to 120 mV above the common source. The
-column bench still reads correctly at every corner
-(``read_failures`` = 0).
+The low node is still falling when the pulse ends, but by then it is far below
+the trip point. It crosses the trip point 148 ps (ff_hot) to 336 ps (ss_cold)
+before the end, and 100 ps before the end it was already down to 210 mV at
+fn_sp_cold and 702 mV at ff_hot. ``sae_late`` passes VDD/2 0.17 ns (ff_hot) to
+0.31 ns (ss_cold) before the end, so the completion latch acts for a large
+part of the pulse, and the low node ends within 13 mV of the pair's common
+source at every corner. At ss_cold and fn_sp_cold the pair alone takes the low
+node through the trip point, 31 and 83 ps before ``sae_late`` rises. At the
+other corners the crossing follows ``sae_late`` by 13 ps (sf, 1.95 V, 0 C) to
+64 ps (sn_fp_hot). The low node ends at least 661 mV below the trip point
+(fn_sp_cold) and the high node at least 640 mV above it (sn_fp_hot). The copy
+and the column bench itself read correctly at every corner (``read_failures``
+= 0).
 
 Resolution and sense enable
 ---------------------------
@@ -175,12 +178,12 @@ measured between its crossings of VDD/2.
 Corner          t_resolve (ns)   Completion delay,     Completion delay,     Sense pulse    vbias kick (mV)
                                  headroom (ns)         column (ns)           (ns)
 =============== ================ ===================== ===================== ============== ===============
-tt              0.34             0.34                  0.30                  0.42           12.3
-ss_cold         0.43             0.58                  0.47                  0.62           10.2
-ff_hot          0.27             0.25                  0.23                  0.34           14.6
-sn_fp_hot       0.47             0.45                  0.37                  0.53           11.4
-fn_sp_cold      0.35             0.50                  0.46                  0.56           10.7
-sf, 1.95 V, 0 C 0.25             0.27                  0.26                  0.37           13.1
+tt              0.34             0.34                  0.30                  0.56           12.3
+ss_cold         0.43             0.58                  0.47                  0.84           10.2
+ff_hot          0.27             0.25                  0.23                  0.46           14.6
+sn_fp_hot       0.47             0.45                  0.37                  0.71           11.4
+fn_sp_cold      0.35             0.50                  0.46                  0.76           10.7
+sf, 1.95 V, 0 C 0.25             0.27                  0.26                  0.50           13.1
 =============== ================ ===================== ===================== ============== ===============
 
 The access budget allows 0.30 ns. It is met at ff_hot and sf, 1.95 V, 0 C,
@@ -189,7 +192,8 @@ and missed by 0.04 ns at tt, 0.05 ns at fn_sp_cold, 0.13 ns at ss_cold and
 before the falling node reaches 0.6 VDD at ff_hot (by 0.02 ns) and sn_fp_hot
 (by 0.02 ns), and together with it at tt, so its mismatch can enter the
 decision there. The headroom bench uses a 20 ps step ceiling, because with
-0.5 ns the latch's regeneration is stepped over.
+0.5 ns the latch's regeneration is stepped over. It contains no control block,
+and a re-run at tt after the sense pulse was lengthened gave the same figures.
 
 Offset
 ------
@@ -250,28 +254,29 @@ Noise
 The noise bench linearizes one amplifier about its balanced state with ``sae``
 high and its ``sae_late`` held low, with a 1 H coil tying the latch nodes for
 the operating point only, and refers the noise of ``v(y, yb)`` to a source in
-series with ``dl``. The band runs from 1 MHz to 1/(4 tau) = 830 MHz, with
-tau = 0.30 ns, which the bench fixes. The runs used ngspice's Sparse 1.3 solver, as their logs state,
-not KLU, which breaks .noise. This is a .noise estimate, because ngspice has
-no periodic noise analysis and its devices are silent in transient.
+series with ``dl``. The band runs from 1 MHz to 1/(4 tau) = 735 MHz, with
+tau = 0.34 ns (``t_resolve`` at tt), which the bench fixes. The runs used
+ngspice's Sparse 1.3 solver, as their logs state, not KLU, which breaks
+.noise. This is a .noise estimate, because ngspice has no periodic noise
+analysis and its devices are silent in transient.
 
 ========== =========== ==================== ===================
 Corner     vn (uV rms) vbias noise (uV rms) Run
 ========== =========== ==================== ===================
-tt         903         150                  noise at tt
-ss_cold    1357        143                  noise at ss_cold
-ff_hot     830         158                  noise at ff_hot
-sn_fp_hot  907         150                  noise at sn_fp_hot
-fn_sp_cold 1680        145                  noise at fn_sp_cold
+tt         843         150                  noise at tt
+ss_cold    1266        143                  noise at ss_cold
+ff_hot     778         158                  noise at ff_hot
+sn_fp_hot  849         150                  noise at sn_fp_hot
+fn_sp_cold 1570        145                  noise at fn_sp_cold
 ========== =========== ==================== ===================
 
 The estimate exceeds the 1 mV rms budget at ss_cold and fn_sp_cold, where the
 pair is deepest in triode at the balanced point and the gain ahead of the
 latch is lowest. In a scratch copy of the noise deck at fn_sp_cold with a
-contribution summary, the four pair fingers gave 1.32 mV rms, the PMOS latch
-0.98 mV rms and the two 5 kOhm source resistances that stand for the mux
-0.35 mV rms, which is 62 %, 34 % and 4 % of the noise power. Noise on
-``vbias`` is common to both sides and does not enter ``vn``.
+contribution summary and the same band, the four pair fingers gave
+1.23 mV rms, the PMOS latch 0.92 mV rms and the two 5 kOhm source resistances
+that stand for the mux 0.33 mV rms, which is 62 %, 34 % and 4 % of the noise
+power. Noise on ``vbias`` is common to both sides and does not enter ``vn``.
 
 Budget against the bitline differential
 ---------------------------------------
@@ -280,19 +285,19 @@ Budget against the bitline differential
 Term                                               Worst measured Plan
 ================================================== ============== ============
 Offset, \|mean\| + 6 sigma (fn_sp_cold)            37.0 mV        60 mV + mean
-Noise, 6 sigma of the .noise estimate (fn_sp_cold) 10.1 mV        6 mV
+Noise, 6 sigma of the .noise estimate (fn_sp_cold) 9.4 mV         6 mV
 Leakage of 15 unselected cells, ff_hot             5 mV           5 mV
 Coupling from the neighbour column and kickback    10 mV          10 mV
-Sum                                                62.1 mV        81 mV + mean
+Sum                                                61.4 mV        81 mV + mean
 Cell-current mismatch, -3 sigma                    33 %           33 %
-Required differential, sum / 0.67                  93 mV          121 mV
+Required differential, sum / 0.67                  92 mV          121 mV
 ================================================== ============== ============
 
 The offset and noise terms are measured here, and the worst of each falls at
 fn_sp_cold, where tt gives the same offset term. The leakage, coupling and
-cell-current terms are the plan's. The required differential of 93 mV is
+cell-current terms are the plan's. The required differential of 92 mV is
 above the specification's 90 mV floor and below the 150 mV design target. The
-noise term is 4 mV over the plan's and the offset term 23 mV under it.
+noise term is 3.4 mV over the plan's and the offset term 23 mV under it.
 
 The column bench prints the smaller of the two reads' differentials at the
 amplifier's gates as ``sae`` crosses VDD/2 (``bl_diff_mv``, column at each
@@ -301,12 +306,12 @@ corner with ``--samples 0``).
 =============== ================== ================== =================
 Corner          bl_diff_mv (mV)    Required (mV)      Ratio
 =============== ================== ================== =================
-tt              375                93                 4.0
-ss_cold         414                93                 4.5
-ff_hot          287                93                 3.1
-sn_fp_hot       216                93                 2.3
-fn_sp_cold      476                93                 5.1
-sf, 1.95 V, 0 C 475                93                 5.1
+tt              555                92                 6.0
+ss_cold         510                92                 5.5
+ff_hot          470                92                 5.1
+sn_fp_hot       358                92                 3.9
+fn_sp_cold      775                92                 8.4
+sf, 1.95 V, 0 C 722                92                 7.8
 =============== ================== ================== =================
 
 The differential exceeds the required one and the 150 mV target at every
@@ -324,7 +329,7 @@ simulated. The following were not run for the current circuit.
 * The headroom bench at the crossings ss, 1.6 V, 85 C and ff, 1.6 V, 85 C.
 * The resolved levels at the end of a real sense pulse with mismatch, and with
   the differential at the 90 mV floor or the 150 mV target. The column bench
-  gives 216 to 476 mV, and the headroom bench applies the floor with ``sae``
+  gives 358 to 775 mV, and the headroom bench applies the floor with ``sae``
   held high.
 * The trip points of the output latch's inverters in transient, and with
   mismatch. The scratch deck is a DC sweep of the ``set_b`` inverter alone.

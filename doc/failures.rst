@@ -169,6 +169,13 @@ Read energy above the limit
       inverters failed reads in the whole macro, both tried with the faster
       timer of attempt 4, so both were undone.
 
+   6. Small PMOS switches (1 um) between the pair and the latch, opened by the
+      delayed enable, to stop any current through the pair once the
+      completion latch holds. The energy deck at tt fell only from 3.70 to
+      3.66 pJ, and reads failed at ss_cold and fn_sp_cold in the column bench
+      and the energy deck, where the slow cold PMOS in series slowed sensing.
+      They were removed.
+
    The longer sense pulse that the slow corners need costs about 0.3 pJ, and
    the row stays pending with its figure from the array run. The energy deck
    at tt now gives 1.4 pJ in the control block, 1.4 pJ in the slices and
