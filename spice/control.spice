@@ -32,10 +32,10 @@ xc6 d5 d6 vdd vss control_stage
 xc7 d6 d7 vdd vss control_stage
 xc8 d7 d8 vdd vss control_stage
 xc9 d8 d9 vdd vss control_stage
-xc12 d9 d10 vdd vss control_stage
-xc13 d10 d11 vdd vss control_stage
-xc14 d11 d12 vdd vss control_stage
-xc15 d12 d13 vdd vss control_stage
+xc10 d9 d10 vdd vss control_stage
+xc11 d10 d11 vdd vss control_stage
+xc12 d11 d12 vdd vss control_stage
+xc13 d12 d13 vdd vss control_stage
 
 * read wordline timer, done_b = not (wle or (done and clk_i))
 * Set by wle itself and held until clk falls, so the read wordline is a full pulse
@@ -93,8 +93,8 @@ xmp20 sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 xmn20 sae sae_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wordline fall as seen at the far row, wle through two slow stages
-xc10 wle wle_x vdd vss control_stage
-xc11 wle_x wle_d vdd vss control_stage
+xw1 wle wle_x vdd vss control_stage
+xw2 wle_x wle_d vdd vss control_stage
 
 * Precharge and the input latches wait for clk low, the delayed wordline enable and
 * the end of the sense pulse, so nothing moves under a live wordline or amplifier.

@@ -37,8 +37,8 @@ xm11 yb y lat vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.15 pd=2.58 ps=1
 * fighting the output reset for the length of the delay
 xm12 lat sae_late lat_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.3 pd=2.3 ps=2.3
 xm18 lat_a sae vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.22 as=0.44 pd=1.8 ps=3.58
-* local delay. A small first stage keeps the load on sae
-* low, and the long second stage sets the delay.
+* local delay, a small first stage to keep the load on sae low and a long second
+* stage that sets the delay
 xm13 sae_d sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm14 sae_d sae vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm15 sae_late sae_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.24 as=0.24 pd=2.26 ps=2.26
