@@ -78,16 +78,16 @@ run, one ngspice thread a run:
 
 | Bench | Runs | CPU s | Longest run, s |
 |---|---|---|---|
-| array | 5 | 2109 | 444 |
-| unique | 1 | 411 | 411 |
-| column | 145 | 157 | 2.1 |
-| offset | 120 | 26 | 0.4 |
-| headroom | 5 | 4.0 | 1.1 |
-| write | 5 | 3.7 | 0.8 |
+| array | 5 | 2011 | 421 |
+| unique | 1 | 369 | 369 |
+| offset | 120 | 360 | 4.7 |
+| column | 145 | 142 | 2.4 |
+| headroom | 5 | 3.3 | 0.8 |
+| write | 5 | 3.7 | 1.0 |
 | noise | 5 | 0.1 | 0.0 |
 
 The figures are ngspice's analysis time, which leaves out loading the kit's
-models. The whole of `make check` used 3403 s of user CPU and 703 s of wall time
+models. The whole of `make check` used 3256 s of user CPU and 658 s of wall time
 on 8 cores.
 
 ![array bench at tt](doc/array_tt.png)
