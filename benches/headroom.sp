@@ -10,8 +10,8 @@ xbias vbias vdd vss sa_bias
 * metastable one, which a plain .op leaves for either resolved state.
 xsa0 dl0 dlb0 sae vbias y0 yb0 vdd vss sense_amp
 vbalance y0 yb0 0
-* The operating point is the sensing phase, before the completion latch fires and the
-* tail is cut, so this amplifier's delayed enable is held low.
+* The operating point is the sensing phase, before the completion latch fires, so
+* this amplifier's delayed enable is held low.
 vsensing xsa0.sae_late 0 0
 xol0 y0 yb0 q0 vdd vss output_latch
 rdl0 vdd dl0 5k

@@ -11,7 +11,7 @@ xout y yb q vdd vss output_latch
 * linearizes about the metastable state rather than a resolved one.
 lbalance y yb 1
 
-* sensing phase, before the completion latch fires and the tail is cut
+* sensing phase, before the completion latch fires
 vsensing xsa.sae_late 0 0
 
 * data lines at the precharge level through the mux resistance and their loads,

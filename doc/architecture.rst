@@ -70,9 +70,10 @@ own rise sets a timer in the control block, held until CLK falls, so the
 selected wordline is a pulse of about three gate delays at every corner. The
 sense enable (``sae``) is timed by a chain of long-channel inverters from the
 clock and rises just after the wordline has fallen. The amplifier resolves,
-its completion latch pulls the low node to ground, the output latch captures
-the result and the Q buffer drives the pin. ``sae`` is a pulse of about
-0.56 ns at tt.
+its completion latch pulls the low node towards ground, the output latch
+captures the result and the Q buffer drives the pin. ``sae`` is a pulse of
+about 0.56 ns at tt (a copy of the column bench with a 20 ps step ceiling, as
+in the error budget).
 
 In a write ``sae`` stays low, ``wen`` rises with the clock and the write
 driver pulls ``dl`` or ``dlb`` to ground through the mux. The wordline and
@@ -97,32 +98,34 @@ Hold of CE, WE, A, D        2.5 ns     inputs change at the falling edge in the 
 
 These are the conditions that the runs simulate, not characterised limits.
 Shorter high and low times have not been run. A read needs CLK high until the
-end of the sense pulse (about 1.4 ns after the edge at tt), and a write needs
-it until the cell has flipped (about 0.35 ns after the wordline's rise at tt,
-0.5 ns at sn_fp_hot).
+end of the sense pulse, about 1.4 ns after the edge at tt in the column bench,
+and a write needs it until the cell has flipped, 0.34 ns after the wordline's
+rise at tt and 0.49 ns at sn_fp_hot in the write bench of the full signoff
+run.
 
 Departures from the plan
 ------------------------
 
 Completion latch in the sense amplifier
    The plan's amplifier leaves its resolved low node at the pair's common
-   source, 0.45 to 1.3 V across the corners, which sat on the output latch's
-   trip point and lost every read of a 0 in the first column runs. The
+   source, 0.87 to 1.3 V across the corners in the first column bench runs,
+   which sat on the output latch's trip point and lost every read of a 0. The
    amplifier keeps the plan's NMOS pair, PMOS latch and current-source tail,
    and adds a cross-coupled NMOS pair on ``y`` and ``yb`` that a locally
-   delayed ``sae`` switches to ground once the PMOS latch has decided. A
-   second switch in the tail cuts the tail current at the same moment. This
-   gives full-swing outputs and saves about half of the amplifier's energy.
+   delayed ``sae`` switches to ground once the PMOS latch has decided. The low
+   node now ends the sense pulse at 0.06 to 0.27 V (copy of the column bench,
+   error budget). Its history is in the design failures.
 
 Output latch with input inverters
    Two equal skewed inverters take ``y`` and ``yb`` ahead of a NOR latch, so
    that the amplifier's load does not depend on the value held. The plan's
-   NAND latch on ``y`` and ``yb`` favoured the last read by about 9 mV.
+   NAND latch on ``y`` and ``yb`` favoured the last read by about 9 mV
+   (offset bench at tt without mismatch).
 
 Self-timed read wordline
    The plan ends the read wordline enable one wordline-path delay before
    ``sae``, from the same chain. A timer started by the clock gave a pulse that
-   the wordline driver swallowed at the slow corners, so the read pulse is
+   the wordline driver swallowed at tt and ss_cold (column bench), so the read pulse is
    started by ``wle`` itself. ``sae`` still comes from the chain.
 
 Precharge release from the clock pin
@@ -132,4 +135,5 @@ Precharge release from the clock pin
 Bitcell access devices at L = 1.0
    The plan sizes the cell above minimum. Its access and pull-up devices are
    0.42 / 1.0 um, which set the read current near the 25 uA target at
-   sn_fp_hot and cut their threshold mismatch to about 9 mV.
+   sn_fp_hot (30 uA) and cut their threshold mismatch to about 9 mV, both from
+   scratch decks of 200 mismatch samples.

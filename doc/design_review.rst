@@ -6,7 +6,8 @@ and a second reading of the plan found three more cases. Each row gives the
 failing case, its severity, the fix or the reason for none, the test or run
 that covers it and its state. A state of met means that the covering rows pass
 in the full signoff run on the schematic, and what is still open is listed in
-``signoff/pending``.
+``signoff/pending``. Every figure in the tables is from the full signoff run
+that ``bash .ci/run`` made on a clean clone on 2026-12-25.
 
 First review
 ------------

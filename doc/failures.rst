@@ -51,23 +51,24 @@ Low node left near the output latch's trip point
    1.06 V at tt and 0.77 V at fn_sp_cold, because a slow cold PMOS sets it. A
    completion latch was added: a cross-coupled NMOS pair on ``y`` and ``yb``,
    switched to ground by a locally delayed ``sae``, pulls the low node to
-   ground once the PMOS latch has decided. The column bench then read
-   correctly at all five corners and at sf, 1.95 V, with low levels of 0.1 to
-   0.6 V.
+   ground once the PMOS latch has decided. A copy of the column bench then
+   read correctly at all five corners and at sf, 1.95 V, with low levels of
+   0.1 to 0.6 V.
 
 Completion latch entering the decision
    With the completion pair at 2 / 0.15 um and switched 0.28 ns after ``sae``,
    the offset sigma at tt rose from 5.9 to 8.1 mV (offset at tt, 40 samples),
    because near balance the PMOS latch had not decided when the pair turned
-   on. The pair went to 1 / 0.5 um and its delay to about 0.37 ns at tt, which
-   brought the sigma back to 5.9 mV.
+   on. The pair went to 1 / 0.5 um and its delay was lengthened, which
+   brought the sigma back to 5.9 mV. The final full signoff run gives 6.1 mV
+   at tt.
 
 Completion delay swallowed by the sense pulse
    With a delay of two 0.84 / 1.0 um stages, or a 0.42 / 0.8 um second stage,
    the delayed enable never rose within the 0.5 ns sense pulse at ss_cold and
-   fn_sp_cold, where the slow cold PMOS pulls it up (column bench). The pulse
-   was lengthened to about 0.75 ns, and the delay's second stage has a
-   0.84 um pull-up at L = 0.8.
+   fn_sp_cold, where the slow cold PMOS pulls it up (column bench). The delay
+   now has a small first stage and a second stage with a 0.84 um pull-up at
+   L = 0.8, and the pulse was later lengthened as described below.
 
 Crowbar current through the output reset
    With the completion switch on the delayed enable alone, it stayed on for
@@ -116,6 +117,15 @@ Latch operating point resolved
    A plain ``.op`` of a latch sometimes settled in a resolved state, which made
    the common-mode margin meaningless. The headroom bench ties the measured
    amplifier's latch nodes with a 0 V source.
+
+Step ceiling of the column bench
+   The column bench keeps the 0.5 ns step ceiling that the run time of CI
+   needs. Against a copy with a 20 ps ceiling it moved the amplifier's levels
+   at the end of the sense pulse by up to 120 mV, with the shorter pulse of an
+   earlier control block, and it reads the bitline differential up to 16 mV
+   high (555 against 539 mV at tt). The error budget takes its resolved levels
+   from the 20 ps copy and its differentials from the bench, and says so. The
+   bench itself is unchanged.
 
 Control
 -------

@@ -28,8 +28,8 @@ xm8 tail vbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.6 as=1.16 pd=4.3 p
 * completion latch
 * The resolved low node stops at the pair's common source, near the output latch's
 * trip point at some corners. Once the pmos latch has decided, a cross-coupled nmos
-* pair switched by a delayed sae pulls that node to ground for the rest of the
-* sense pulse. It turns on about 0.3 ns after sae at tt, so with a small input its
+* pair switched by a delayed sae pulls that node towards ground for the rest of
+* the sense pulse. It turns on about 0.3 ns after sae at tt, so with a small input its
 * own mismatch enters the decision, at about 0.15 mV per mV.
 xm10 y yb lat vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.15 pd=2.58 ps=1.3
 xm11 yb y lat vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.15 pd=2.58 ps=1.3
