@@ -78,16 +78,16 @@ run, one ngspice thread a run:
 
 | Bench | Runs | CPU s | Longest run, s |
 |---|---|---|---|
-| array | 5 | 2011 | 421 |
-| unique | 1 | 369 | 369 |
-| offset | 120 | 360 | 4.7 |
-| column | 145 | 142 | 2.4 |
-| headroom | 5 | 3.3 | 0.8 |
-| write | 5 | 3.7 | 1.0 |
+| array | 5 | 1818 | 384 |
+| unique | 1 | 340 | 340 |
+| offset | 120 | 327 | 4.1 |
+| column | 145 | 130 | 1.9 |
+| headroom | 5 | 3.1 | 0.6 |
+| write | 5 | 3.6 | 1.0 |
 | noise | 5 | 0.1 | 0.0 |
 
 The figures are ngspice's analysis time, which leaves out loading the kit's
-models. The whole of `make check` used 3256 s of user CPU and 658 s of wall time
+models. The whole of `make check` used 2961 s of user CPU and 604 s of wall time
 on 8 cores.
 
 ![array bench at tt](doc/array_tt.png)
