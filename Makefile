@@ -19,6 +19,7 @@ netlists:
 	$(PYTHON) spice/array.py
 	$(PYTHON) spice/eldcol.py
 	$(PYTHON) benches/array_bench.py
+	$(PYTHON) benches/column_bench.py
 
 $(BENCHES): $(STAMP) netlists
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

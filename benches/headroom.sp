@@ -78,8 +78,28 @@ cdlb7 dlb7 0 15f
 vsae saesrc 0 pwl(0 {vdd} 0.1n {vdd} 0.2n 0 3n 0 3.1n {vdd})
 xsae saesrc 0 0 vdd vdd sae sky130_fd_sc_hd__buf_2
 
+* Two more amplifiers read the same 90 mV with their output latches preset, one
+* already holding the value read and one holding its complement. Their sense
+* enable starts low, because at the balanced operating point both latch inputs sit
+* below the inverters' trip and set and reset would both assert.
+xsa8 dl8 dlb8 sae_read vbias y8 yb8 vdd vss sense_amp
+xol8 y8 yb8 q8 vdd vss output_latch
+rdl8 dlsrc dl8 5k
+rdlb8 dlbsrc dlb8 5k
+cdl8 dl8 0 15f
+cdlb8 dlb8 0 15f
+xsa9 dl9 dlb9 sae_read vbias y9 yb9 vdd vss sense_amp
+xol9 y9 yb9 q9 vdd vss output_latch
+rdl9 dlsrc dl9 5k
+rdlb9 dlbsrc dlb9 5k
+cdl9 dl9 0 15f
+cdlb9 dlb9 0 15f
+vsae_read readsrc 0 pwl(0 0 3n 0 3.1n {vdd})
+xsae_read readsrc 0 0 vdd vdd sae_read sky130_fd_sc_hd__buf_2
+.ic v(xol8.qa)={vdd} v(xol8.qb)=0 v(xol9.qa)=0 v(xol9.qb)={vdd}
+
 * a 20 ps step ceiling, as in the offset bench, so that regeneration is resolved
-.save v(vdd) v(dl0) v(y0) v(xsa0.cs) v(xsa0.tail) v(y1) v(yb1) v(sae) v(vbias)
+.save v(q8) v(q9) v(vdd) v(dl0) v(y0) v(xsa0.cs) v(xsa0.tail) v(y1) v(yb1) v(sae) v(vbias)
 .tran 50p 5n 0 20p
 
 .control
@@ -121,6 +141,34 @@ echo "t_resolve_ns = $&t_resolve"
 echo "low_mv = $&low_level"
 echo "high_mv = $&high_level"
 echo "vbias_kick_mv = $&vbias_kick"
+
+* the held q must not dip, and the toggled one must cross half supply once
+meas tran held_min min v(q8) from=3n to=5n
+meas tran toggled_end find v(q9) at=4.9n
+let q_dip = 1000*(v(vdd)[0] - held_min)
+let toggled = v(q9)
+let index = 1
+let toggles = 0
+while index < length(time)
+  if time[index] > 3n
+    if (toggled[index] - half)*(toggled[index - 1] - half) < 0
+      let toggles = toggles + 1
+    end
+  end
+  let index = index + 1
+end
+let latch_errors = 0
+if held_min < half
+  let latch_errors = latch_errors + 1
+end
+if toggled_end < half
+  let latch_errors = latch_errors + 1
+end
+if toggles > 1
+  let latch_errors = latch_errors + 1
+end
+echo "q_dip_mv = $&q_dip"
+echo "latch_errors = $&latch_errors"
 rusage time
 .endc
 .end

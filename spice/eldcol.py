@@ -6,9 +6,10 @@ ROWS = 16
 COLUMNS = 16
 BITS = 8
 
-# estimated wire loads, fF
+# estimated wire loads, fF, with their lengths and the kit's coefficients in
+# the architecture document
 WIRE = {
-    "bitline": 5,     # 16 cells at 2.7 um on metal 2
+    "bitline": 3.5,   # 43 um of metal 2 to ground
     "wordline": 5,    # 16 cells across, strapped on metal 1
     "predecode": 6,   # four rows of the decoder
     "wle": 8,
@@ -21,6 +22,11 @@ WIRE = {
     "data": 3,
     "sense": 2,
     "q": 5,
+}
+
+# neighbouring bitlines, 43 um of metal 2 side by side at 0.3 um, fF
+COUPLING = {
+    "bitline": 2.2,
 }
 
 
@@ -74,6 +80,9 @@ def lines():
     for c in range(COLUMNS):
         add(f"cw_bl{c} bl{c} vss {WIRE['bitline']}f")
         add(f"cw_blb{c} blb{c} vss {WIRE['bitline']}f")
+    lines = [name for c in range(COLUMNS) for name in (f"bl{c}", f"blb{c}")]
+    for left, right in zip(lines, lines[1:]):
+        add(f"cc_{left}_{right} {left} {right} {COUPLING['bitline']}f")
     for row in range(ROWS):
         add(f"cw_wl{row} wl{row} vss {WIRE['wordline']}f")
     for k in range(4):
