@@ -15,15 +15,15 @@ READ_ROW = ROWS - 1
 IDLE_CELLS_FF = 3
 
 
-def macro_wire_loads():
+def macro_generator():
     spec = importlib.util.spec_from_file_location("eldcol_netlist", HERE.parent / "spice/eldcol.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    return module.WIRE, module.COUPLING
+    return module
 
 
 def deck():
-    wire, coupling = macro_wire_loads()
+    macro = macro_generator()
     out = []
     add = out.append
     add("eldcol column bench, one column of 16 cells read through the slice, loaded as in the macro")
@@ -74,33 +74,14 @@ def deck():
         add(f"cj_blb{column} blb{column} 0 {IDLE_CELLS_FF}f")
     add("")
     add("* eight slices, write drivers idle, output latches and q loads")
+    out += macro.slices("0")
     for bit in range(BITS):
-        c0, c1 = 2 * bit, 2 * bit + 1
-        add(f"xslice{bit} bl{c0} blb{c0} bl{c1} blb{c1} dl{bit} dlb{bit} pcb a0_l a0_lb "
-            f"sae vbias y{bit} yb{bit} vdd 0 column_slice")
-        add(f"xwd{bit} dl{bit} dlb{bit} d{bit}_l d{bit}_lb wen 0 write_driver")
-        add(f"xout{bit} y{bit} yb{bit} q{bit} vdd 0 output_latch")
         add(f"xload{bit} q{bit} 0 0 vio vio qn{bit} sky130_fd_sc_hd__inv_4")
     add("")
     add("* estimated wire loads, as in the macro")
-    for column in range(COLUMNS):
-        add(f"cw_bl{column} bl{column} 0 {wire['bitline']}f")
-        add(f"cw_blb{column} blb{column} 0 {wire['bitline']}f")
-    lines = [name for column in range(COLUMNS) for name in (f"bl{column}", f"blb{column}")]
-    for left, right in zip(lines, lines[1:]):
-        add(f"cc_{left}_{right} {left} {right} {coupling['bitline']}f")
-    add(f"cw_wl wl 0 {wire['wordline']}f")
-    for net in ["wle", "pcb", "sae", "wen", "open", "vbias"]:
-        add(f"cw_{net} {net} 0 {wire[net]}f")
-    add(f"cw_open_b open_b 0 {wire['open']}f")
-    add(f"cw_sel a0_l 0 {wire['select']}f")
-    add(f"cw_sel_b a0_lb 0 {wire['select']}f")
-    for bit in range(BITS):
-        add(f"cw_d{bit} d{bit}_l 0 {wire['data']}f")
-        add(f"cw_db{bit} d{bit}_lb 0 {wire['data']}f")
-        add(f"cw_y{bit} y{bit} 0 {wire['sense']}f")
-        add(f"cw_yb{bit} yb{bit} 0 {wire['sense']}f")
-        add(f"cw_q{bit} q{bit} 0 {wire['q']}f")
+    out += macro.bitline_loads("0")
+    add(f"cw_wl wl 0 {macro.WIRE['wordline']}f")
+    out += macro.periphery_loads("0")
     add("")
 
     add("* cells, and the output latch of bit 0 at the complement of the first read")

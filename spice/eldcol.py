@@ -30,6 +30,42 @@ COUPLING = {
 }
 
 
+def slices(ground):
+    out = []
+    for bit in range(BITS):
+        c0, c1 = 2 * bit, 2 * bit + 1
+        out.append(f"xslice{bit} bl{c0} blb{c0} bl{c1} blb{c1} dl{bit} dlb{bit} pcb a0_l a0_lb "
+                   f"sae vbias y{bit} yb{bit} vdd {ground} column_slice")
+        out.append(f"xwd{bit} dl{bit} dlb{bit} d{bit}_l d{bit}_lb wen {ground} write_driver")
+        out.append(f"xout{bit} y{bit} yb{bit} q{bit} vdd {ground} output_latch")
+    return out
+
+
+def bitline_loads(ground):
+    out = []
+    for c in range(COLUMNS):
+        out.append(f"cw_bl{c} bl{c} {ground} {WIRE['bitline']}f")
+        out.append(f"cw_blb{c} blb{c} {ground} {WIRE['bitline']}f")
+    lines = [name for c in range(COLUMNS) for name in (f"bl{c}", f"blb{c}")]
+    for left, right in zip(lines, lines[1:]):
+        out.append(f"cc_{left}_{right} {left} {right} {COUPLING['bitline']}f")
+    return out
+
+
+def periphery_loads(ground):
+    out = [f"cw_{net} {net} {ground} {WIRE[net]}f" for net in ["wle", "pcb", "sae", "wen", "open", "vbias"]]
+    out.append(f"cw_open_b open_b {ground} {WIRE['open']}f")
+    out.append(f"cw_sel a0_l {ground} {WIRE['select']}f")
+    out.append(f"cw_sel_b a0_lb {ground} {WIRE['select']}f")
+    for bit in range(BITS):
+        out.append(f"cw_d{bit} d{bit}_l {ground} {WIRE['data']}f")
+        out.append(f"cw_db{bit} d{bit}_lb {ground} {WIRE['data']}f")
+        out.append(f"cw_y{bit} y{bit} {ground} {WIRE['sense']}f")
+        out.append(f"cw_yb{bit} yb{bit} {ground} {WIRE['sense']}f")
+        out.append(f"cw_q{bit} q{bit} {ground} {WIRE['q']}f")
+    return out
+
+
 def lines():
     out = []
     add = out.append
@@ -68,37 +104,17 @@ def lines():
 
     add("")
     add("* column slices, write drivers and output latches, bit i on columns 2i and 2i+1")
-    for bit in range(BITS):
-        c0, c1 = 2 * bit, 2 * bit + 1
-        add(f"xslice{bit} bl{c0} blb{c0} bl{c1} blb{c1} dl{bit} dlb{bit} pcb a0_l a0_lb "
-            f"sae vbias y{bit} yb{bit} vdd vss column_slice")
-        add(f"xwd{bit} dl{bit} dlb{bit} d{bit}_l d{bit}_lb wen vss write_driver")
-        add(f"xout{bit} y{bit} yb{bit} q{bit} vdd vss output_latch")
+    out += slices("vss")
 
     add("")
     add("* estimated wire loads")
-    for c in range(COLUMNS):
-        add(f"cw_bl{c} bl{c} vss {WIRE['bitline']}f")
-        add(f"cw_blb{c} blb{c} vss {WIRE['bitline']}f")
-    lines = [name for c in range(COLUMNS) for name in (f"bl{c}", f"blb{c}")]
-    for left, right in zip(lines, lines[1:]):
-        add(f"cc_{left}_{right} {left} {right} {COUPLING['bitline']}f")
+    out += bitline_loads("vss")
     for row in range(ROWS):
         add(f"cw_wl{row} wl{row} vss {WIRE['wordline']}f")
     for k in range(4):
         add(f"cw_pa{k} pa{k} vss {WIRE['predecode']}f")
         add(f"cw_pb{k} pb{k} vss {WIRE['predecode']}f")
-    for net in ["wle", "pcb", "sae", "wen", "open", "vbias"]:
-        add(f"cw_{net} {net} vss {WIRE[net]}f")
-    add(f"cw_open_b open_b vss {WIRE['open']}f")
-    add(f"cw_sel a0_l vss {WIRE['select']}f")
-    add(f"cw_sel_b a0_lb vss {WIRE['select']}f")
-    for bit in range(BITS):
-        add(f"cw_d{bit} d{bit}_l vss {WIRE['data']}f")
-        add(f"cw_db{bit} d{bit}_lb vss {WIRE['data']}f")
-        add(f"cw_y{bit} y{bit} vss {WIRE['sense']}f")
-        add(f"cw_yb{bit} yb{bit} vss {WIRE['sense']}f")
-        add(f"cw_q{bit} q{bit} vss {WIRE['q']}f")
+    out += periphery_loads("vss")
     add(".ends eldcol")
     return out
 
