@@ -190,3 +190,27 @@ Read energy above the limit
    the row stays pending with its figure from the array run. The energy deck
    at tt now gives 1.4 pJ in the control block, 1.4 pJ in the slices and
    0.5 pJ in the output latches and Q.
+
+Benches
+-------
+
+Column bench lighter than the macro
+   The first column bench loaded the read wordline with 2 cells and 5 fF,
+   ``pcb`` with 190 fF for fifteen more slices where the macro has eight,
+   ``sae`` with 30 fF, and ``dl`` and ``dlb`` with no write driver. It read
+   358 mV of bitline differential at sn_fp_hot where the whole macro gave
+   239 mV on bit 0 at ``sae`` (array run at sn_fp_hot, raw file of the
+   earlier full signoff run), and the failure "Read wordline too short in the
+   whole macro" above went unseen in it. The bench is now written by
+   benches/column_bench.py with the macro's own loads: the rest of the read
+   row as half-selected cells on their own precharged bitlines, eight slices,
+   eight write drivers with ``wen`` low, eight output latches with their Q
+   loads, the fifteen input latches on the latch enables, fifteen idle row
+   decoders on ``wle``, and the wire loads that spice/eldcol.py puts in the
+   macro. It reads 193 mV at sn_fp_hot and 302 mV at tt (column bench).
+
+Measure named like a node
+   In the first cut of the new column bench a measure named ``dl0`` took the
+   place of the node ``v(dl0)`` in the measures after it, which then read a
+   constant. The measures of the differential have names of their own
+   (``true_read0``, ``comp_read0`` and so on).
