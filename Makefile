@@ -32,3 +32,27 @@ check: test
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# crossing corners, outside CI; writes doc/corners.rst
+.PHONY: crossings
+crossings: $(STAMP) netlists
+	$(PYTHON) corners/crossings.py
+
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column_slice.tcl
+
+.PHONY: layout-plot
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_slice.py
+
+# signoff reads the slice's GDS, which is built and not committed
+check: layout
+
+.PHONY: clock
+
+clock: $(STAMP) netlists
+	signoff sim $(CONFIG) $@ --corner $(CORNER)

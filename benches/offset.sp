@@ -44,27 +44,63 @@ rblb1 high blb1 10k
 .tran 50p 8n 0 20p
 
 .control
+* The two ends of the bracket are run first. A search whose ends decide alike has
+* no flip point inside it, so no figure is printed and the run counts as failed.
 set lower = -0.096
 set upper = 0.096
-let step = 0
-while step < 14
-  let middle = ($lower + $upper)/2
-  set middle = "$&middle"
-  alterparam dd = $middle
-  reset
-  run
-  meas tran ylevel find v(y) at=7.9n
-  meas tran yblevel find v(yb) at=7.9n
-  if ylevel < yblevel
-    set upper = $middle
-  else
-    set lower = $middle
+
+* lower end, must read 0
+alterparam dd = $lower
+reset
+run
+meas tran ylevel find v(y) at=7.9n
+meas tran yblevel find v(yb) at=7.9n
+let reads_one = ylevel lt yblevel
+set lower_reads_one = "$&reads_one"
+rusage time
+destroy all
+
+* upper end, must read 1
+alterparam dd = $upper
+reset
+run
+meas tran ylevel find v(y) at=7.9n
+meas tran yblevel find v(yb) at=7.9n
+let reads_one = ylevel lt yblevel
+set upper_reads_one = "$&reads_one"
+rusage time
+destroy all
+
+if $lower_reads_one = 0
+  if $upper_reads_one = 1
+    set searched = 1
   end
-  rusage time
-  destroy all
-  let step = step + 1
 end
-let offset = 1000*($lower + $upper)/2
-echo "offset_mv = $&offset"
+
+* bisection, 12 steps of the 192 mV bracket leave 47 uV
+if $?searched
+  let step = 0
+  while step < 12
+    let middle = ($lower + $upper)/2
+    set middle = "$&middle"
+    alterparam dd = $middle
+    reset
+    run
+    meas tran ylevel find v(y) at=7.9n
+    meas tran yblevel find v(yb) at=7.9n
+    if ylevel < yblevel
+      set upper = $middle
+    else
+      set lower = $middle
+    end
+    rusage time
+    destroy all
+    let step = step + 1
+  end
+  let offset = 1000*($lower + $upper)/2
+  echo "offset_mv = $&offset"
+else
+  echo "no offset: the bracket ends read $lower_reads_one and $upper_reads_one, not 0 and 1"
+end
 .endc
 .end

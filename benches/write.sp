@@ -128,32 +128,73 @@ cdb d_b 0 5f
 .control
 run
 let vh = 0.5*v(vdd)[0]
+let diff = v(xr15_c15.q) - v(xr15_c15.qb)
 
-* wordline rise to the crossing of q and qb, for each write
+* wordline rise of each write
 meas tran t_wl1 when v(wl)=vh rise=1
 meas tran t_wl0 when v(wl)=vh rise=2
-meas tran t_x1 when v(xr15_c15.q)=v(xr15_c15.qb) cross=1
-meas tran t_x0 when v(xr15_c15.q)=v(xr15_c15.qb) cross=2
-let t_flip1 = (t_x1 - t_wl1)*1e9
-let t_flip0 = (t_x0 - t_wl0)*1e9
-let t_flip_ns = t_flip1
-if t_flip0 > t_flip1
-  let t_flip_ns = t_flip0
+
+* First crossing of q and qb after each wordline rise and before the next cycle's
+* wordline (6 ns), so a write that fails cannot lend its crossing to the other one.
+* The scan replaces meas, which would void the run when a write never crosses.
+let t_x1 = 0
+let t_x0 = 0
+let index = 1
+while index < length(time)
+  let before = diff[index - 1]
+  let after = diff[index]
+  if before*after < 0
+    let crossing = time[index - 1] + (time[index] - time[index - 1])*before/(before - after)
+    if t_x1 = 0
+      if crossing > t_wl1
+        if crossing < 6n
+          let t_x1 = crossing
+        end
+      end
+    end
+    if t_x0 = 0
+      if crossing > t_wl0
+        let t_x0 = crossing
+      end
+    end
+  end
+  let index = index + 1
 end
 
 * data held after each write, sampled in the following precharge
 meas tran q1 find v(xr15_c15.q) at=5.5n
 meas tran q0 find v(xr15_c15.q) at=9.5n
-let flipped = 0
-if q1 > vh
-  if q0 < vh
-    let flipped = 1
+let flipped1 = 0
+let flipped0 = 0
+if t_x1 > 0
+  if q1 > vh
+    let flipped1 = 1
   end
 end
-echo "t_flip1_ns = $&t_flip1"
-echo "t_flip0_ns = $&t_flip0"
-echo "t_flip_ns = $&t_flip_ns"
-echo "flipped = $&flipped"
+if t_x0 > 0
+  if q0 < vh
+    let flipped0 = 1
+  end
+end
+let writes_flipped = flipped1 + flipped0
+echo "writes_flipped = $&writes_flipped"
+
+* flip times only for writes that flipped
+let t_flip1 = (t_x1 - t_wl1)*1e9
+let t_flip0 = (t_x0 - t_wl0)*1e9
+if flipped1 = 1
+  echo "t_flip1_ns = $&t_flip1"
+end
+if flipped0 = 1
+  echo "t_flip0_ns = $&t_flip0"
+end
+if writes_flipped = 2
+  let t_flip_ns = t_flip1
+  if t_flip0 > t_flip1
+    let t_flip_ns = t_flip0
+  end
+  echo "t_flip_ns = $&t_flip_ns"
+end
 rusage time
 .endc
 .end

@@ -83,25 +83,227 @@ Precharge and the reopening of the input latches both wait until CLK is low,
 the delayed wordline enable has fallen and ``sae`` has ended, so nothing moves
 under a live wordline or a resolving amplifier.
 
+Bitlines at the end of a write
+------------------------------
+
+A write holds the wordline for the whole CLK high time, so the cell on the
+selected row of the unselected column of each mux pair behaves as in a long
+read and discharges its bitline to ground. At the falling edge ``wen`` falls
+first and leaves the bitlines floating, and then the wordline falls. The
+falling wordline pushes the channel charge of the half-selected cell's access
+device onto the floating bitline, which goes below ground. In a copy of the
+array bench at tt that saves the cells of column 0, ``bl0`` reaches -155 mV at
+160.8 ns while ``wl15`` falls (90 % to 10 % from 160.59 to 160.72 ns), and
+precharge returns it to 90 % of VDD at 161.18 ns. The written column's own
+bitline (``blb1``) dips to -100 mV in the same way once the write driver has
+let go.
+
+The half-selected cells keep their data:
+
+- The cell on the falling wordline holds a 0 on the bitline's side, so the dip
+  only pulls its low node further down (to -18 mV) while its high node stays
+  above 1.77 V.
+- The other 15 cells of the column have their wordlines at ground. With the
+  bitline at -155 mV their access devices see 155 mV of gate drive, far below
+  threshold, for less than 0.4 ns until precharge. Their high nodes stayed at
+  1.798 V in the run above.
+- 155 mV of forward bias on the access devices' junctions to the substrate is
+  far below a diode's turn-on, so no charge is injected into the well.
+
 Timing
 ------
 
-=========================== ========== ===========================================
-Parameter                   Value      Basis
-=========================== ========== ===========================================
-Minimum CLK high time       2.5 ns     checkerboard and unique-word runs at tt
-Minimum CLK low time        2.5 ns     checkerboard and unique-word runs at tt
-Minimum cycle               5.0 ns     checkerboard and unique-word runs at tt
-Setup of CE, WE, A, D       2.5 ns     inputs change at the falling edge in the runs
-Hold of CE, WE, A, D        2.5 ns     inputs change at the falling edge in the runs
-=========================== ========== ===========================================
+A read is timed inside the macro. Its wordline is a self-timed pulse and
+``sae`` comes from the delay chain, so a read asks no more of the CLK high
+time than a write does. A write holds its wordline and ``wen`` until CLK
+falls, so the high time must cover the write path and the flip of the far
+cell (row 15, column 15). The low time must leave the precharge long enough
+to restore the bitlines and data lines that the last write pulled to ground.
 
-These are the conditions that the runs simulate, not characterised limits.
-Shorter high and low times have not been run. A read needs CLK high until the
-end of the sense pulse, about 1.4 ns after the edge at tt in the column bench,
-and a write needs it until the cell has flipped, 0.34 ns after the wordline's
-rise at tt and 0.49 ns at sn_fp_hot in the write bench of the full signoff
-run.
+=========================== ========== ==============================================
+Parameter                   Value      Basis
+=========================== ========== ==============================================
+Minimum CLK high time       1.25 ns    found limit 1.0 ns at every corner searched
+Minimum CLK low time        2.5 ns     found limit 2.25 ns at ss_cold
+Minimum cycle               3.75 ns    the two minimums together
+Setup of CE, WE, A, D       2.5 ns     inputs change at the falling edge in the runs
+Hold of CE, WE, A, D        1.25 ns    inputs change at the falling edge in the runs
+=========================== ========== ==============================================
+
+Setup and hold are the conditions that the runs simulate, not characterised
+limits. The checkerboard and unique-word runs keep 2.5 ns high and 2.5 ns
+low. The clock bench runs the stated minimums, 1.25 ns high and 2.5 ns low,
+and its rows hold them at ss_cold and sn_fp_hot.
+
+Clock bench
+~~~~~~~~~~~
+
+The clock bench is the unique-word sequence with ten more cycles. Before
+four of the reads, a write of the inverse of the word about to be read goes
+into a word of the same columns that has already been read (word 1 before
+word 13, 2 before 18, 15 before 31 and 16 before 30). Two reads of row 0
+follow writes of their inverse into row 15 of the same columns, and the far
+cell is then written back and read. The first read of the sequence, word 0,
+follows the write of word 31, so the mux also changes columns right after a
+write. The sequence reads 280 bits and flips the far cell three times.
+
+A setting passes when all three of these hold:
+
+- every one of the 280 bits is read correctly (``bits_ok``),
+- in every write that flips the far cell, the cell's nodes cross before CLK
+  falls (``far_flip_margin_ns`` at least 0),
+- the data-line differential at ``sae``, taken for the read's bit with its
+  sign towards the stored value, is at least 90 mV in every read
+  (``dl_diff_min_mv``), the floor that the specification sets for the
+  bitline differential at sense enable.
+
+The last test is stricter than the first. At ss_cold with 2.0 ns low, every
+bit was read but word 0 after the write of word 31 had only 72 mV at
+``sae``, which leaves nothing for the amplifier's offset.
+
+Found limits
+~~~~~~~~~~~~
+
+Each search changed one time in 0.25 ns steps and kept the other at 3.0 ns.
+Both ends of every bracket were run. All runs are on the schematic with
+estimated wire loads.
+
+=========== ============ ============ ============ ============ ==========
+Corner      High fails   High passes  Low fails    Low passes   Cycle
+=========== ============ ============ ============ ============ ==========
+ss_cold     0.75 ns      1.0 ns       2.0 ns       2.25 ns      3.25 ns
+sn_fp_hot   0.75 ns      1.0 ns       1.5 ns       1.75 ns      2.75 ns
+fn_sp_cold  0.75 ns      1.0 ns       1.5 ns       1.75 ns      2.75 ns
+=========== ============ ============ ============ ============ ==========
+
+The cycle is the sum of the two found times. Each corner's pair was also
+run as one setting, and all three passed.
+
+At every corner a high time of 0.75 ns still wrote and read every bit,
+because the wordline enable falls 0.34 to 0.45 ns after CLK falls. The far
+cell then flipped 0.04 to 0.21 ns after CLK had fallen, and the setting fails
+the second test. At 1.0 ns the far cell flipped 0.04 ns (sn_fp_hot), 0.06 ns
+(ss_cold) and 0.21 ns (fn_sp_cold) before CLK fell.
+
+The low time is set by the data lines. In a write the driver pulls ``dl``
+or ``dlb`` of each bit to ground through the mux, and the data lines have no
+precharge of their own. They are restored through the mux by the bitline
+precharge devices, which turn on only when CLK is low, the delayed wordline
+enable has fallen and ``sae`` has ended. After a write this happens 1.15 ns
+after CLK falls at ss_cold, 0.92 ns at sn_fp_hot and 1.00 ns at fn_sp_cold,
+and the precharge ends about 0.2 ns after the next rising edge. A low time of
+1.5 ns at ss_cold leaves about 0.5 ns of precharge. The pulled data line then
+starts the next read near 0.5 V against 1.25 to 1.45 V on its partner, and a
+read of another word of the same columns resolves to the value just written
+(48 of 280 bits wrong). This is the failure "Read after a write at a 3 ns
+cycle" in the design failures. With 2.25 ns at ss_cold the read of word 13
+after the write of word 1 starts with its data lines within 20 mV of each
+other, the read of word 0 after the write of word 31 starts with the pulled
+line at 1.15 V against 1.51 V, and the smallest differential at ``sae`` is
+262 mV, against 264 mV with 3.0 ns. The differential collapses between 2.0
+and 2.25 ns rather than falling gradually.
+
+Stated minimums
+~~~~~~~~~~~~~~~
+
+The stated high and low times are each one 0.25 ns step above the longest
+found limit: 1.25 ns (25 % above 1.0 ns) and 2.5 ns (11 % above 2.25 ns).
+One step was judged enough for the low time because the differential at
+2.25 ns is already the full differential of a 3.0 ns low time, and 2.5 ns
+stands 0.5 ns clear of the first failing setting. The 2.5 ns also keeps the
+checkerboard and unique-word runs at the stated minimum rather than under
+it. Both margins cover schematic runs only. The clock rows run on the
+extracted slice once the slice's layout is in the configuration, so a
+heavier data line shows there as a failing row, not as a silent shift.
+
+=========== ======== ============ ================ ===============
+Corner      Bits     Far flip     Margin to CLK    Smallest dl
+                     after CLK    fall             differential
+=========== ======== ============ ================ ===============
+ss_cold     280      1.019 ns     0.286 ns         292 mV
+sn_fp_hot   280      0.999 ns     0.281 ns         178 mV
+fn_sp_cold  280      0.871 ns     0.452 ns         313 mV
+=========== ======== ============ ================ ===============
+
+These are the clock bench at the stated minimums, ``signoff sim
+signoff/eldcol.toml clock --corner CORNER --samples 0 -j 1``. ss_cold has
+the longest low-time limit and sn_fp_hot the smallest far-flip margin, so
+the clock rows stand at those two corners.
+
+Search runs
+~~~~~~~~~~~
+
+Each search setting was a copy of the clock bench, written by
+``python3 benches/array_bench.py --high HIGH --low LOW --out FOLDER`` and run
+with ``signoff sim CONFIG BENCH --corner CORNER --samples 0 -j 1``, where
+CONFIG includes signoff/eldcol.toml and adds the copy as a bench whose post
+script reads the copy's sequence file.
+
+=========== ======= ======= ====== ============ ============ =========
+Corner      High    Low     Bits   Far margin   Smallest dl  Verdict
+=========== ======= ======= ====== ============ ============ =========
+ss_cold     1.5     3.0     280    0.536 ns     264 mV       passes
+ss_cold     1.0     3.0     280    0.061 ns     298 mV       passes
+ss_cold     0.75    3.0     280    -0.197 ns    287 mV       fails
+ss_cold     3.0     2.5     280    2.036 ns     289 mV       passes
+ss_cold     3.0     2.25    280    2.036 ns     262 mV       passes
+ss_cold     3.0     2.0     280    2.035 ns     72 mV        fails
+ss_cold     3.0     1.5     232    1.969 ns     -341 mV      fails
+ss_cold     1.0     2.25    280    0.061 ns     262 mV       passes
+sn_fp_hot   1.5     3.0     280    0.532 ns     179 mV       passes
+sn_fp_hot   1.0     3.0     280    0.038 ns     189 mV       passes
+sn_fp_hot   0.75    3.0     280    -0.213 ns    179 mV       fails
+sn_fp_hot   3.0     1.75    280    2.029 ns     176 mV       passes
+sn_fp_hot   3.0     1.5     280    2.029 ns     48 mV        fails
+sn_fp_hot   1.0     1.75    280    0.036 ns     180 mV       passes
+fn_sp_cold  1.0     3.0     280    0.206 ns     319 mV       passes
+fn_sp_cold  1.0     1.75    280    0.207 ns     156 mV       passes
+fn_sp_cold  0.75    3.0     280    -0.040 ns    309 mV       fails
+fn_sp_cold  3.0     2.0     280    2.202 ns     269 mV       passes
+fn_sp_cold  3.0     1.75    280    2.200 ns     162 mV       passes
+fn_sp_cold  3.0     1.5     280    2.185 ns     -3 mV        fails
+=========== ======= ======= ====== ============ ============ =========
+
+Wire loads
+----------
+
+The nets between blocks carry estimated wire loads, placed by
+spice/eldcol.py in the level above the blocks, so that a drawn block loses
+only its own. The estimates take a floorplan with the 16 rows at 2.7 um
+pitch (43 um of bitline), the slices and write drivers under the array at the
+slice's drawn width of 7.0 um (3.5 um a column, 56 um across
+the row), the row decoders beside the array and the control block in the
+corner between them. Lines are minimum width (0.14 um) and the coefficients
+are the kit's own for an isolated line over the substrate: metal 1 at 85 aF/um
+(25.78 aF/um2 of area and 40.57 aF/um of fringe on each edge) and metal 2 at
+78 aF/um (17.5 aF/um2 and 37.76 aF/um). Two bitlines side by side on metal 2
+at 0.3 um couple by 50 aF/um of sidewall.
+
+=========================== ======= ============ =========== ========== ====================================
+Net                         Layer   Length (um)  From kit    Used (fF)  Run
+                                                 (fF)
+=========================== ======= ============ =========== ========== ====================================
+bitline, to ground          metal 2 43           3.35        3.5        one per bitline
+bitline to its neighbour    metal 2 43           2.15        2.2        between each pair of adjacent lines
+wordline                    metal 1 56           4.8         5          across 16 columns
+``wle``                     metal 1 63           5.4         8          control block and 16 row decoders
+predecoder line             metal 1 43           3.7         6          along 16 row decoders
+``pcb``                     metal 1 70           6.0         10         control block and 8 slices
+``sae``                     metal 1 70           6.0         10         control block and 8 slices
+``wen``                     metal 1 70           6.0         10         control block and 8 write drivers
+``open``, ``open_b``        metal 1 100          8.5         12         control block and 15 input latches
+``a0_l``, ``a0_lb``         metal 1 70           6.0         10         input latch and 8 muxes
+``vbias``                   metal 1 70           6.0         10         bias block and 8 tails
+``d_l``, ``d_lb``           metal 1 30           2.6         3          input latch to its write driver
+``y``, ``yb``               metal 1 20           1.7         2          amplifier to its output latch
+``q``                       metal 1 50           4.3         5          output latch to the pin
+=========================== ======= ============ =========== ========== ====================================
+
+Every estimate in use is at least the kit's figure for its length. The
+bitline loads were 5 fF to ground with no coupling in the first landing, 2 to
+3 fF short of the kit's figures with the neighbours. The slice's own wiring
+(``dl``, ``dlb`` and the nets inside it) comes from its extraction and is
+given under Column slice layout.
 
 Departures from the plan
 ------------------------
@@ -121,6 +323,18 @@ Output latch with input inverters
    that the amplifier's load does not depend on the value held. The plan's
    NAND latch on ``y`` and ``yb`` favoured the last read by about 9 mV
    (offset bench at tt without mismatch).
+
+   The inverters trip at 778 mV at ss_cold and 718 mV at fn_sp_cold (error
+   budget, output latch), above the level at which the amplifier's two nodes
+   pass each other, about 654 mV and 639 mV there (third design review). With
+   a small differential both ``set_b`` and ``reset_b`` can therefore fall
+   together for a moment. The headroom bench drives the output latches from an amplifier
+   whose inputs are 90 mV apart, the floor of the bitline differential, with
+   one latch holding a 1 and one holding a 0. The latch's own feedback holds
+   Q through the overlap: Q dips by 0.007 mV at ss_cold and 0.002 mV at
+   fn_sp_cold, and no latch takes a wrong value or toggles twice (headroom
+   bench, signoff sim at each corner). The row output_latch_held holds this
+   at every corner.
 
 Self-timed read wordline
    The plan ends the read wordline enable one wordline-path delay before

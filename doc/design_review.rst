@@ -140,3 +140,98 @@ Second review
        simulate.
      - array and unique runs at 2.5 ns high and low
      - pending, shorter CLK times not run
+
+Third review
+------------
+
+The first landing was reviewed by reading its netlists, benches and waveforms, and by running a random sequence of its own on the whole macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 26 20 14
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - State
+   * - L1
+     - serious
+     - The column bench loaded the read wordline with 2 cells and 5 fF, ``pcb``
+       with 190 fF for fifteen more slices, ``sae`` with 30 fF and no write
+       driver, so it read 358 mV of bitline differential at sn_fp_hot where the
+       whole macro gave 239 mV.
+     - benches/column_bench.py writes the column bench from the macro's own
+       generator: the rest of the read row as half-selected cells on their own
+       precharged pairs, eight slices, eight write drivers with ``wen`` low,
+       eight output latches, the input latches and idle row decoders on the
+       enables, and the macro's wire loads. The array run also prints the
+       smallest DL differential at ``sae`` and the lowest read wordline peak.
+     - bitline_differential, read_failures, read_failures_slow_hot (column
+       bench); dl_diff_min, wl_peak (array run)
+     - STATE_L1
+   * - L2
+     - moderate
+     - The offset search never checked that the ends of its bracket decide
+       opposite ways, and a systematic offset leaves the sigma unchanged.
+     - Both ends are simulated first and no figure is printed unless they
+       decide opposite ways. A row holds the mean and the sigma together. A
+       test injects 150 mV and must get no figure.
+     - offset_3sigma (offset bench), tests/test_offset.py
+     - STATE_L2
+   * - L3
+     - moderate
+     - At ss_cold with a 3 ns cycle a read right after a write of the opposite
+       value into another word of the same column returned the written value.
+     - The shortest CLK high time, low time and cycle are searched at ss_cold,
+       sn_fp_hot and fn_sp_cold with a sequence that holds the case, and stated
+       with a margin under Timing in the architecture document.
+     - clock bench at the stated minimums
+     - STATE_L3
+   * - L4
+     - moderate
+     - The write bench took the second flip at the cell node's second crossing,
+       which could be the first write crossing back, so a negative time dropped
+       out of the maximum.
+     - Each flip is measured inside its own write's window, and the number of
+       writes that flipped is printed as a count.
+     - write_flip, writes_flipped (write bench)
+     - STATE_L4
+   * - L5
+     - minor
+     - The bitline wire load was 5 fF for about 43 um of metal 2, against 7 to
+       8 fF from the kit's coefficients with the neighbours, and bl to blb
+       coupling was not modelled.
+     - Each estimated wire load is given with its length, layer and the kit's
+       coefficients in the architecture document (Wire loads). The bitlines
+       carry 3.5 fF to ground and 2.2 fF to each neighbour. The slice's own
+       wiring comes from its extraction.
+     - every whole-macro and column bench
+     - STATE_L5
+   * - L6
+     - minor
+     - The output latch's input inverters trip above the amplifier's balanced
+       level at ss_cold and fn_sp_cold, so ``set_b`` and ``reset_b`` can assert
+       together.
+     - The headroom bench drives two output latches, one holding each value,
+       from an amplifier at the 90 mV floor and counts dips, wrong values and
+       double toggles. The latch is unchanged.
+     - output_latch_held (headroom bench)
+     - STATE_L6
+   * - L7
+     - minor
+     - The noise bench integrated over a band set by tt's resolution time at
+       every corner.
+     - Each corner's band is taken from its own resolution time.
+     - noise_estimate (noise bench)
+     - STATE_L7
+   * - L8
+     - minor
+     - At the end of a write in the array run at tt ``bl0`` falls to about
+       -0.15 V.
+     - Explained in the architecture document (Bitlines at the end of a write):
+       the falling wordline's charge on a half-selected bitline that the cell
+       has discharged. The cells of that column keep their data.
+     - a copy of the array bench at tt that saves column 0's cells
+     - STATE_L8

@@ -214,3 +214,101 @@ Measure named like a node
    place of the node ``v(dl0)`` in the measures after it, which then read a
    constant. The measures of the differential have names of their own
    (``true_read0``, ``comp_read0`` and so on).
+
+Offset search without a decided bracket
+   The offset search bisected over +-96 mV without running the ends, so an
+   amplifier that always resolved one way, or an offset past the bracket,
+   returned the bracket's end, and its samples gave a sigma near zero. The
+   bench now runs both ends first and prints no figure unless they decide
+   opposite ways, and an offset of 150 mV injected past either end gives
+   none. A row on the mean and three sigma together holds a systematic
+   offset, which moves every sample alike and leaves the sigma unchanged.
+
+Second write's flip taken from the first write's crossing
+   The write bench took the second flip at the second crossing of the
+   cell's nodes, which can be the first write crossing back within its own
+   cycle. That flip time then comes out negative, and the larger of the two
+   hides it. Each flip is now the first crossing after its own wordline
+   rise and before the next cycle's, and the bench prints the number of
+   writes that crossed and held their value.
+
+Noise band fixed at the typical corner
+   The noise bench integrated to 735 MHz, a quarter of the inverse of the
+   resolution time at tt, at every corner. It now measures its own
+   corner's resolution time in the same deck, from eight amplifiers on a
+   bias of their own, and integrates to a quarter of its inverse. The
+   estimate moved from 1.57 to 1.47 mV rms at fn_sp_cold, from 1.27 to
+   1.04 mV rms at ss_cold and from 778 to 889 uV rms at ff_hot (noise bench
+   at each corner), and stays over the 1 mV budget at the first two.
+
+Column slice layout
+-------------------
+
+Timing nets coupled into one side of the amplifier
+   In the first drawn slice the trunk of the delayed sense enable ran on
+   metal 3 beside the ``y`` trunk, and the ``sae`` trunk beside ``dlb``. The
+   extraction coupled 0.93 fF from the delayed enable into ``y`` against
+   0.15 fF into ``yb``, and 0.51 fF from ``sae`` into ``dlb`` against 0.21 fF
+   into ``dl``, and the offset without mismatch was 18.8 mV at tt where the
+   schematic gives 0.02 mV (slice offset bench, signoff sim with
+   ``--samples 0``). Grounded metal 3 shields now run between these trunks on
+   both sides of the axis. The gate bar of the output reset and the crossing
+   of the delayed enable were also moved away from the upper of the two
+   cross-coupling routes of the latches, which ran beside them for ``y`` but
+   not for ``yb``. The offset without mismatch is now 2.2 mV.
+
+Delayed sense enable slowed by its own wiring
+   The PMOS half of the delay first sat at the bottom of the slice, far from
+   its NMOS half, and the first stage's pull-down sat beside the tail. The
+   first stage's output carried 4.1 fF of wiring, 1.29 fF of it to the second
+   stage's output alongside, and the delayed enable rose 0.59 ns after ``sae``
+   at tt against 0.28 ns in the schematic (offset deck at a 20 mV input).
+   Spreading the two trunks apart brought that to 0.51 ns, but the column
+   bench with the extracted slice still failed its read of 0 at sn_fp_hot,
+   where the schematic reads correctly, because the sense pulse ended before
+   the completion latch pulled the low node down. Both inverters of the delay
+   now sit in a well of their own beside the tail, which leaves 1.7 fF on the
+   first stage's output. The delay is 0.49 ns at tt, and the column bench with
+   the extracted slice reads correctly at all five corners, at fn_sp_cold with
+   1.95 V at 0 and 85 C, and at ss_cold at 85 C.
+
+Stretch rows missed at the slow crossings
+   At the crossing corners the sense amplifier misses two stretch rows
+   where it misses them at the locked slow corners. The pair's upper input
+   common-mode margin is -43 mV at ss, 1.6 V, 85 C and -167 mV at ss,
+   1.6 V, 0 C with low resistors and capacitors, and the .noise estimate is
+   1.09 mV rms at the latter (headroom and noise at those corners, crossing
+   corners). The cause is the one given for ss_cold, the pair in triode at
+   its balanced point. The circuit was left as it is, and every plain row
+   is met at the four crossings.
+
+Clock
+-----
+
+Read after a write at a 3 ns cycle
+   With CLK high and low for 1.5 ns each at ss_cold, a read that followed a
+   write of the opposite value into another word of the same columns
+   returned the written value, 48 of 280 bits in all (clock bench at
+   ss_cold, signoff sim). The write driver pulls one data line and one
+   bitline of each selected pair to ground, and the data lines are
+   precharged only through the mux, by the bitline precharge devices that
+   turn on after CLK falls. After 1.5 ns of low time the pulled lines stood
+   near 0.5 V against 1.25 to 1.45 V on their partners, and the read began
+   with the differential of the written value. The circuit was kept. The
+   shortest CLK low time was searched at ss_cold, sn_fp_hot and fn_sp_cold
+   with that case in the sequence, the stated minimums are set above it,
+   and the clock bench holds the case at those minimums.
+
+Column slice with mismatch
+--------------------------
+
+Reads of 0 lost through the delayed enable's wiring
+   With mismatch the extracted slice loses the read of 0 in 31 of 100
+   samples at ss_cold, where the schematic loses none (column bench with
+   ``--samples 100``, the extracted slice in a scratch copy of the macro's
+   configuration). The delayed enable carries 3.8 fF of wiring, because the
+   second delay stage sits beside the tail and the completion switch beside
+   the completion latch, two rows apart. One failing sample reads correctly
+   with a quarter of that wiring and still fails with half of it, so the
+   second stage must be drawn next to the completion switch, or the delay
+   shortened, before the macro's configuration takes the drawn slice.

@@ -32,6 +32,22 @@ def expected_reads(preset, cycles):
     return reads
 
 
+def far_writes(preset, cycles, far):
+    """Write cycles that flip the far cell, with the value that each one writes."""
+    cells = np.array(preset, dtype=int)
+    flips = []
+    for index, cycle in enumerate(cycles):
+        if cycle["op"] != "write":
+            continue
+        for bit in range(BITS):
+            place = cell_of(cycle["address"], bit)
+            value = (cycle["data"] >> bit) & 1
+            if place == far and cells[place] != value:
+                flips.append((index, value))
+            cells[place] = value
+    return flips
+
+
 def crossings(time, values, level, start=-np.inf, end=np.inf, rising=None):
     above = values > level
     index = np.nonzero(above[1:] != above[:-1])[0]
@@ -53,6 +69,41 @@ def cycle_windows(time, clock, level, first_rise, period, count):
         later = rises[rises > near[0]]
         windows.append((near[0], later[0] if later.size else time[-1]))
     return windows
+
+
+def flip_timing(time, clock, level, q, qb, windows, flips):
+    """Delay from the clock's rise to the cell's flip, and its margin to the clock's fall.
+    A cell that has not flipped by the end of its cycle gives nan for both."""
+    delays = []
+    margins = []
+    for cycle, value in flips:
+        start, stop = windows[cycle]
+        falls = crossings(time, clock, level, start, stop, rising=False)
+        if falls.size == 0:
+            raise ValueError(f"no falling clock edge in cycle {cycle}")
+        moved = crossings(time, q - qb, 0.0, start, stop, rising=bool(value))
+        flip = moved[0] if moved.size else np.nan
+        delays.append(flip - start)
+        margins.append(falls[0] - flip)
+    return delays, margins
+
+
+def read_differential(time, sae, level, dl, dlb, expected, start, end):
+    """Smallest differential over the bits as sae first rises through the level in the
+    window, signed so that a differential towards the wrong value is negative.
+    nan when sae does not rise there."""
+    rises = crossings(time, sae, level, start, end, rising=True)
+    if rises.size == 0:
+        return np.nan
+    differences = [level_at(time, true, rises[0]) - level_at(time, complement, rises[0])
+                   for true, complement in zip(dl, dlb)]
+    return min(difference if bit else -difference for difference, bit in zip(differences, expected))
+
+
+def peak(time, values, start, end):
+    inside = (time >= start) & (time <= end)
+    return max(values[inside].max(initial=-np.inf), level_at(time, values, start),
+               level_at(time, values, end))
 
 
 def level_at(time, values, instant):
@@ -123,6 +174,11 @@ def load_sequence(path):
         for key in ("vdd_node", "supply"):
             if not isinstance(sequence[key], str):
                 raise ValueError(f"{key} is not a name")
+        if "far_cell" in sequence:
+            far = sequence["far_cell"]
+            if not (isinstance(far, list) and len(far) == 2 and all(isinstance(n, int) for n in far)
+                    and 0 <= far[0] < ROWS and 0 <= far[1] < COLUMNS):
+                raise ValueError(f"far_cell {far!r} is not a row and column of the array")
     except (KeyError, TypeError, ValueError) as error:
         raise ValueError(f"{path}: garbled sequence ({error!r})") from error
     if preset.shape != (ROWS, COLUMNS) or q_start.shape != (BITS,):
@@ -134,9 +190,12 @@ def load_sequence(path):
 
 def vector(raw, name):
     try:
-        return np.real(raw[name])
+        values = np.real(raw[name])
     except KeyError as error:
         raise ValueError(error.args[0]) from error
+    if not np.isfinite(values).all():
+        raise ValueError(f"{name} holds a value that is not a number")
+    return values
 
 
 def measure(raw, sequence, period, first_rise):
@@ -149,6 +208,10 @@ def measure(raw, sequence, period, first_rise):
     if not bitline_names:
         raise ValueError("no bitline vector (.bl or .blb) in raw file")
     bitlines = [vector(raw, name) for name in bitline_names]
+    sae = vector(raw, "v(xdut.sae)")
+    dl = [vector(raw, f"v(xdut.dl{bit})") for bit in range(BITS)]
+    dlb = [vector(raw, f"v(xdut.dlb{bit})") for bit in range(BITS)]
+    wordlines = [vector(raw, f"v(xdut.wl{row})") for row in range(ROWS)]
     level = vdd / 2
 
     # coverage
@@ -166,6 +229,8 @@ def measure(raw, sequence, period, first_rise):
     accesses = []
     energies = []
     drops = []
+    differentials = []
+    peaks = []
     reads = expected_reads(sequence["preset"], cycles)
     for number, (cycle, address, expected) in enumerate(reads):
         start, stop = windows[cycle]
@@ -184,9 +249,33 @@ def measure(raw, sequence, period, first_rise):
         accesses.append(access_time(time, outputs, level, start, stop))
         energies.append(cycle_energy(time, supply, vdd, start, stop))
         drops.append(largest_drop(time, bitlines, vdd, start, stop))
+        differentials.append(read_differential(time, sae, level, dl, dlb, expected, start, stop))
+        if np.isnan(differentials[-1]):
+            notes.append(f"miss: read {number} word {address}, sae did not rise")
+        peaks.append(peak(time, wordlines[cell_of(address, 0)[0]], start, stop) / vdd)
         held = sampled
 
     figures = {"bits_ok": bits_ok, "reads_failed": reads_failed}
+
+    # far cell writes
+    if "far_cell" in sequence:
+        row, column = sequence["far_cell"]
+        flips = far_writes(sequence["preset"], cycles, (row, column))
+        if not flips:
+            raise ValueError(f"no write in the sequence flips the far cell at row {row} column {column}")
+        cell = f"v(xdut.xarr.xr{row}_c{column}"
+        delays, margins = flip_timing(time, clock, level, vector(raw, cell + ".q)"),
+                                      vector(raw, cell + ".qb)"), windows, flips)
+        stuck = [cycle for (cycle, _), delay in zip(flips, delays) if np.isnan(delay)]
+        for cycle in stuck:
+            notes.append(f"miss: far cell did not flip in write cycle {cycle}")
+        if not stuck:
+            worst, delay = pick_worst(delays)
+            figures["far_flip_ns"] = delay * 1e9
+            _, margin = pick_worst(margins, larger_is_worse=False)
+            figures["far_flip_margin_ns"] = margin * 1e9
+            notes.append(f"latest far cell flip: write cycle {flips[worst][0]}")
+
     if not reads:
         return figures, notes
     if np.isnan(accesses).all():
@@ -197,6 +286,13 @@ def measure(raw, sequence, period, first_rise):
         notes.append(f"worst access: read {worst} word {reads[worst][1]}")
     figures["e_read_pj"] = float(np.mean(energies)) * 1e12
     figures["bl_swing_mv"] = max(drops) * 1e3
+    if not np.isnan(differentials).any():
+        worst, differential = pick_worst(differentials, larger_is_worse=False)
+        figures["dl_diff_min_mv"] = differential * 1e3
+        notes.append(f"smallest dl differential at sae: read {worst} word {reads[worst][1]}")
+    worst, lowest = pick_worst(peaks, larger_is_worse=False)
+    figures["wl_peak_pct"] = lowest * 100
+    notes.append(f"lowest read wordline peak: read {worst} word {reads[worst][1]}")
     return figures, notes
 
 

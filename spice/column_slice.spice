@@ -5,8 +5,4 @@ xpre0 bl0 blb0 pcb vdd precharge
 xpre1 bl1 blb1 pcb vdd precharge
 xmux bl0 blb0 bl1 blb1 dl dlb sel sel_b vdd vss column_mux
 xsa dl dlb sae vbias y yb vdd vss sense_amp
-
-* mux to amplifier wiring, estimated
-cdl dl vss 2f
-cdlb dlb vss 2f
 .ends column_slice

@@ -13,6 +13,7 @@ LIBRARY = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
 CELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BLOCKS = ["sa_bias", "sense_amp", "precharge", "column_mux", "output_latch"]
 INJECTED_MV = 15.0
+OUTSIDE_MV = 150.0
 TOLERANCE_MV = 0.5
 
 
@@ -39,26 +40,38 @@ def offset_deck(inject_mv):
     return "\n".join(header) + "\n" + kit_cell("sky130_fd_sc_hd__buf_2") + body
 
 
-def extract(deck, folder):
+def simulate(deck, folder):
     path = folder / "offset.sp"
     path.write_text(deck)
-    run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=300)
-    found = re.findall(r"^offset_mv = (\S+)$", run.stdout, re.MULTILINE)
+    # one thread a run, as under signoff
+    single = os.environ | {"OMP_NUM_THREADS": "1"}
+    run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, env=single, capture_output=True, text=True, timeout=300)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    assert len(found) == 1, run.stdout[-2000:]
-    return float(found[0])
+    return run.stdout
+
+
+def figures(log):
+    return [float(value) for value in re.findall(r"^offset_mv = (\S+)$", log, re.MULTILINE)]
 
 
 @pytest.fixture(scope="module")
-def offsets(tmp_path_factory):
+def logs(tmp_path_factory):
     assert shutil.which("ngspice"), "ngspice is not on the path"
     assert LIBRARY.is_file(), f"no kit library at {LIBRARY}"
     assert CELLS.is_file(), f"no kit standard cells at {CELLS}"
-    injects = (0.0, INJECTED_MV, -INJECTED_MV)
+    injects = (0.0, INJECTED_MV, -INJECTED_MV, OUTSIDE_MV, -OUTSIDE_MV)
     folders = [tmp_path_factory.mktemp("offset") for _ in injects]
     with ThreadPoolExecutor(2) as pool:
-        found = pool.map(lambda job: extract(offset_deck(job[0]), job[1]), zip(injects, folders))
+        found = pool.map(lambda job: simulate(offset_deck(job[0]), job[1]), zip(injects, folders))
         return dict(zip(injects, found))
+
+
+@pytest.fixture(scope="module")
+def offsets(logs):
+    found = {inject: figures(logs[inject]) for inject in (0.0, INJECTED_MV, -INJECTED_MV)}
+    for inject, values in found.items():
+        assert len(values) == 1, f"{inject} mV injected: {values}\n" + logs[inject][-2000:]
+    return {inject: values[0] for inject, values in found.items()}
 
 
 # The bench's own offset is not zero (the output latch's stored state moves it), so
@@ -73,3 +86,14 @@ def test_positive_offset_returns_with_its_sign(offsets):
 def test_negative_offset_returns_with_its_sign(offsets):
     shift = offsets[-INJECTED_MV] - offsets[0.0]
     assert shift == pytest.approx(-INJECTED_MV, abs=TOLERANCE_MV)
+
+
+# Past the bracket both ends decide alike, and the bench must print no figure
+# rather than the end of the bracket.
+
+
+@pytest.mark.parametrize("inject", [OUTSIDE_MV, -OUTSIDE_MV])
+def test_offset_outside_the_bracket_gives_no_figure(logs, inject):
+    log = logs[inject]
+    assert "no offset: the bracket ends read" in log, log[-2000:]
+    assert figures(log) == []
