@@ -1,5 +1,8 @@
 sense amplifier headroom, tail saturation and resolved levels
 
+* the amplifier alone, on its schematic; the drawn slice is not used here
+.include $ROOT/spice/sense_amp.spice
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 

@@ -1,5 +1,8 @@
 sense amplifier input-referred noise in the balanced state
 
+* the amplifier alone, on its schematic; the drawn slice is not used here
+.include $ROOT/spice/sense_amp.spice
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 

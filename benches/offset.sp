@@ -1,7 +1,5 @@
 sense offset of the column slice, searched by bisection on the input difference
 
-.include $ROOT/spice/column_slice.spice
-
 vdd vdd 0 {vdd}
 vss vss 0 0
 

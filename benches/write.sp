@@ -1,5 +1,4 @@
 eldcol write bench, far cell of a column written through the mux
-.include $ROOT/spice/column_slice.spice
 
 * supplies
 vmacro vdd 0 {vdd}
@@ -66,6 +65,8 @@ xr15_c14 bl14 blb14 wl vdd 0 bitcell
 xr15_c15 bl15 blb15 wl vdd 0 bitcell
 
 * rest of row 15, half-selected, each column with its own precharge
+* (the precharge schematic here; the selected pair's slice is the drawn one)
+.include $ROOT/spice/precharge.spice
 xr15_c0 bl0 blb0 wl vdd 0 bitcell
 xr15_c1 bl1 blb1 wl vdd 0 bitcell
 xr15_c2 bl2 blb2 wl vdd 0 bitcell

@@ -100,7 +100,7 @@ set height 31.0
 set xc [expr {$width / 2.0}]
 
 # trunks on m3
-set x_sae_late 0.4
+set x_sae_d 0.4
 set x_dl 1.8
 set x_y [expr {$xc - 0.79}]
 set x_cs $xc
@@ -182,8 +182,7 @@ vwire m2 4.88 9.25 9.6 0.26
 hwire m1 9.6 5.32 5.88 0.23
 vwire m1 6.32 8.25 9.7 0.23
 via1 5.1 $pad12 h
-hwire m2 $pad12 5.1 $x_sae_late
-via2 $x_sae_late $pad12
+hwire m2 $pad12 5.1 1.6
 via1 6.1 $pad18 h
 hwire m2 $pad18 6.1 $x_sae
 via2 $x_sae $pad18
@@ -231,32 +230,41 @@ vwire m1 5.29 20.3 22.9 0.23
 via1 3.72 $pad9 h
 
 # sae runs on to the mirror of its trunk so that dl and dlb cross it alike
-hwire m2 $pad9 $x_sae_late $x_sae
+hwire m2 $pad9 $x_sae_d $x_sae
 via2 $x_sae $pad9
 
-# sense enable delay, two inverters in a well of their own beside the tail
+# first stage of the sense enable delay, in a well of its own beside the tail
 rail n 17.9 0 2.8
 rect nwell 0 17.55 2.99 19.8
 set pad13 [lindex [device sa_m13 pfet 0.42 0.15 1 2.445 18.61 [concat $top {viagate 0}]] 0]
-set pad15 [lindex [device sa_m15 pfet 0.84 0.8 1 1.12 18.82 $top] 0]
 set pad14 [lindex [device sa_m14 nfet 0.42 0.15 1 2.445 20.61 [concat $bottom {viagate 0}]] 1]
-set pad16 [lindex [device sa_m16 nfet 0.42 0.8 1 1.12 20.61 $bottom] 1]
-foreach x {1.665 2.225} {
-    vwire m1 $x 17.9 18.61 0.23
-    vwire m1 $x 20.61 22.9 0.23
-}
+vwire m1 2.225 17.9 18.61 0.23
+vwire m1 2.225 20.61 22.9 0.23
 rect li 2.36 $pad13 2.53 $pad14
 rect li 2.445 [expr {$pad13 - 0.085}] 3.07 [expr {$pad13 + 0.085}]
 mcon 3.07 $pad13
 via1 3.07 $pad13
 vwire m2 3.07 $pad9 $pad13
 vwire m1 2.665 18.61 20.61 0.23
-rect m1 0.74 [expr {$pad15 - 0.115}] 1.5 [expr {$pad16 + 0.115}]
-hwire m1 19.84 1.5 2.665 0.23
-foreach y {18.82 20.61} {
-    via1 0.575 $y
-    hwire m2 $y 0.575 $x_sae_late 0.38
-    via2 $x_sae_late $y
+hwire m1 19.84 0.575 2.665 0.23
+via1 0.575 19.84
+hwire m2 19.84 0.575 $x_sae_d
+via2 $x_sae_d 19.84
+
+# The second stage sits at the left edge of the completion row and of the
+# latch well, next to the completion switch. Its output loads a stage of
+# L = 0.8 um, where a long delayed enable cost reads of 0 with mismatch.
+set pad15 [lindex [device sa_m15 pfet 0.84 0.8 1 1.12 6.35 $bottom] 1]
+set pad16 [lindex [device sa_m16 nfet 0.42 0.8 1 1.12 9.0 $top] 0]
+vwire m1 0.575 6.35 7.45 0.23
+vwire m1 0.575 8.25 9.0 0.23
+via1 1.665 6.35
+via1 1.665 9.0
+vwire m2 1.6 6.35 9.0
+foreach y [list $pad15 $pad16] {
+    via1 1.12 $y h
+    hwire m2 $y 1.12 $x_sae_d
+    via2 $x_sae_d $y
 }
 
 # vss plates under the pair's input trunks, across the delay
@@ -266,7 +274,7 @@ foreach x [list $x_dl $x_dlb] {
 }
 
 # trunks
-vwire m3 $x_sae_late $pad12 20.61 0.38
+vwire m3 $x_sae_d $pad15 19.84 0.3
 vwire m3 $x_y 4.2 16.3 0.38
 vwire m3 $x_yb 4.2 16.3 0.38
 vwire m3 $x_cs 13.5 19.0 0.38
