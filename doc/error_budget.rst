@@ -204,7 +204,9 @@ that amount before ``y`` falls (a read of 1). The offset bench precharges the
 slice, reads a 0, applies the input difference about a level 75 mV below VDD
 through 10 kOhm, fires ``sae``, and compares ``y`` with ``yb`` at 7.9 ns,
 about 0.8 ns later. ``sae`` stays high, so the completion latch fires as in a
-read. Fourteen bisection steps over +-96 mV resolve the flip point to 12 uV.
+read. Both ends of a +-96 mV bracket are run first, and the bench prints no
+offset unless they decide opposite ways. Twelve bisection steps then resolve
+the flip point to 47 uV.
 Each step is a separate transient of the same sample, because the mismatch
 draw is kept across ``alterparam`` and ``reset``.
 
@@ -254,26 +256,28 @@ Noise
 The noise bench linearizes one amplifier about its balanced state with ``sae``
 high and its ``sae_late`` held low, with a 1 H coil tying the latch nodes for
 the operating point only, and refers the noise of ``v(y, yb)`` to a source in
-series with ``dl``. The band runs from 1 MHz to 1/(4 tau) = 735 MHz, with
-tau = 0.34 ns (``t_resolve`` at tt), which the bench fixes. The runs used
+series with ``dl``. The band runs from 1 MHz to 1/(4 tau), with tau the
+corner's own resolution time (``t_resolve``), which the same deck measures in
+a transient of eight more amplifiers on their own bias reading 90 mV. The runs used
 ngspice's Sparse 1.3 solver, as their logs state, not KLU, which breaks
 .noise. This is a .noise estimate, because ngspice has no periodic noise
 analysis and its devices are silent in transient.
 
-========== =========== ==================== ===================
-Corner     vn (uV rms) vbias noise (uV rms) Run
-========== =========== ==================== ===================
-tt         843         150                  noise at tt
-ss_cold    1266        143                  noise at ss_cold
-ff_hot     778         158                  noise at ff_hot
-sn_fp_hot  849         150                  noise at sn_fp_hot
-fn_sp_cold 1570        145                  noise at fn_sp_cold
-========== =========== ==================== ===================
+========== =========== ========== =========== ==================== ===================
+Corner     tau (ns)    Band (MHz) vn (uV rms) vbias noise (uV rms) Run
+========== =========== ========== =========== ==================== ===================
+tt         0.355       705        789         150                  noise at tt
+ss_cold    0.470       532        1039        143                  noise at ss_cold
+ff_hot     0.280       893        889         158                  noise at ff_hot
+sn_fp_hot  0.508       492        664         149                  noise at sn_fp_hot
+fn_sp_cold 0.368       679        1470        145                  noise at fn_sp_cold
+========== =========== ========== =========== ==================== ===================
 
 The estimate exceeds the 1 mV rms budget at ss_cold and fn_sp_cold, where the
 pair is deepest in triode at the balanced point and the gain ahead of the
 latch is lowest. In a scratch copy of the noise deck at fn_sp_cold with a
-contribution summary and the same band, the four pair fingers gave
+contribution summary and the 735 MHz band of tt's resolution time that the
+deck then fixed at every corner (1.57 mV rms in all), the four pair fingers gave
 1.23 mV rms, the PMOS latch 0.92 mV rms and the two 5 kOhm source resistances
 that stand for the mux 0.33 mV rms, which is 62 %, 34 % and 4 % of the noise
 power. Noise on ``vbias`` is common to both sides and does not enter ``vn``.
