@@ -30,7 +30,8 @@ test: $(STAMP) netlists
 check: test
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		/usr/bin/time -f "signoff run $$config: %U s user, %S s system, %e s wall" \
+			signoff run $$config || exit 1; \
 	done
 
 # crossing corners, outside CI; writes doc/corners.rst

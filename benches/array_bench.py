@@ -15,9 +15,9 @@ HIGH_NS = 2.5
 LOW_NS = 2.5
 FIRST_RISE_NS = 2.5
 # stated minimums, one 0.25 ns step above the longest limits found at ss_cold,
-# sn_fp_hot and fn_sp_cold
+# sn_fp_hot and fn_sp_cold with the drawn slice
 CLOCK_HIGH_NS = 1.25
-CLOCK_LOW_NS = 2.5
+CLOCK_LOW_NS = 2.75
 EDGE_NS = 0.02
 ROWS = 16
 COLUMNS = 16

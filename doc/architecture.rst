@@ -113,27 +113,29 @@ The half-selected cells keep their data:
 Timing
 ------
 
-A read is timed inside the macro. Its wordline is a self-timed pulse and
-``sae`` comes from the delay chain, so a read asks no more of the CLK high
-time than a write does. A write holds its wordline and ``wen`` until CLK
-falls, so the high time must cover the write path and the flip of the far
-cell (row 15, column 15). The low time must leave the precharge long enough
-to restore the bitlines and data lines that the last write pulled to ground.
+A write holds its wordline and ``wen`` until CLK falls, so the high time
+must cover the write path and the flip of the far cell (row 15, column 15).
+A read's wordline is a self-timed pulse, but a fall of CLK ends the sense
+pulse early, so the high time must also cover the sense. At the stated high
+time the far write is the tighter of the two. The low time must leave the
+precharge long enough to restore the bitlines and data lines that the last
+write pulled to ground.
 
 =========================== ========== ==============================================
 Parameter                   Value      Basis
 =========================== ========== ==============================================
 Minimum CLK high time       1.25 ns    found limit 1.0 ns at every corner searched
-Minimum CLK low time        2.5 ns     found limit 2.25 ns at ss_cold
-Minimum cycle               3.75 ns    the two minimums together
-Setup of CE, WE, A, D       2.5 ns     inputs change at the falling edge in the runs
+Minimum CLK low time        2.75 ns    found limit 2.5 ns at ss_cold
+Minimum cycle               4.0 ns     the two minimums together
+Setup of CE, WE, A, D       2.75 ns    inputs change at the falling edge in the runs
 Hold of CE, WE, A, D        1.25 ns    inputs change at the falling edge in the runs
 =========================== ========== ==============================================
 
-Setup and hold are the conditions that the runs simulate, not characterised
-limits. The checkerboard and unique-word runs keep 2.5 ns high and 2.5 ns
-low. The clock bench runs the stated minimums, 1.25 ns high and 2.5 ns low,
-and its rows hold them at ss_cold and sn_fp_hot.
+Every figure in this section is from the macro with the drawn slice. Setup
+and hold are the conditions that the runs simulate, not characterised
+limits. The checkerboard and unique-word runs keep the plan's 5 ns cycle,
+2.5 ns high and 2.5 ns low. The clock bench runs the stated minimums, and
+its rows hold them at ss_cold and sn_fp_hot.
 
 Clock bench
 ~~~~~~~~~~~
@@ -157,112 +159,78 @@ A setting passes when all three of these hold:
   (``dl_diff_min_mv``), the floor that the specification sets for the
   bitline differential at sense enable.
 
-The last test is stricter than the first. At ss_cold with 2.0 ns low, every
-bit was read but word 0 after the write of word 31 had only 72 mV at
-``sae``, which leaves nothing for the amplifier's offset.
+The last test is stricter than the first. At ss_cold with 2.25 ns low, every
+bit was read but the smallest differential was 36 mV, which leaves nothing
+for the amplifier's offset.
 
 Found limits
 ~~~~~~~~~~~~
 
-Each search changed one time in 0.25 ns steps and kept the other at 3.0 ns.
-Both ends of every bracket were run. All runs are on the schematic with
-estimated wire loads.
+Each search changed one time in 0.25 ns steps and kept the other at 3.0 ns,
+and both ends of every bracket were run. Each setting was a copy of the
+clock bench written by ``python3 benches/array_bench.py --high HIGH --low LOW
+--out FOLDER`` and run with ``signoff sim CONFIG BENCH --corner CORNER
+--samples 0 -j 1``, where CONFIG includes the macro's configuration and adds
+the copy as a bench.
 
 =========== ============ ============ ============ ============ ==========
 Corner      High fails   High passes  Low fails    Low passes   Cycle
 =========== ============ ============ ============ ============ ==========
-ss_cold     0.75 ns      1.0 ns       2.0 ns       2.25 ns      3.25 ns
-sn_fp_hot   0.75 ns      1.0 ns       1.5 ns       1.75 ns      2.75 ns
-fn_sp_cold  0.75 ns      1.0 ns       1.5 ns       1.75 ns      2.75 ns
+ss_cold     0.75 ns      1.0 ns       2.25 ns      2.5 ns       3.5 ns
+sn_fp_hot   0.75 ns      1.0 ns       1.75 ns      2.0 ns       3.0 ns
+fn_sp_cold  0.75 ns      1.0 ns       2.0 ns       2.25 ns      3.25 ns
 =========== ============ ============ ============ ============ ==========
 
-The cycle is the sum of the two found times. Each corner's pair was also
-run as one setting, and all three passed.
+=========== ======= ======= ====== ============ ============ =========
+Corner      High    Low     Bits   Far margin   Smallest dl  Verdict
+=========== ======= ======= ====== ============ ============ =========
+ss_cold     0.75    3.0     280    -0.204 ns    242 mV       fails
+ss_cold     1.0     3.0     280    0.056 ns     249 mV       passes
+ss_cold     1.25    3.0     280    0.280 ns     247 mV       passes
+ss_cold     3.0     2.25    280    2.031 ns     36 mV        fails
+ss_cold     3.0     2.5     280    2.029 ns     127 mV       passes
+ss_cold     3.0     2.75    280    2.029 ns     216 mV       passes
+sn_fp_hot   0.75    3.0     280    -0.224 ns    156 mV       fails
+sn_fp_hot   1.0     3.0     280    0.028 ns     161 mV       passes
+sn_fp_hot   1.25    3.0     280    0.271 ns     160 mV       passes
+sn_fp_hot   3.0     1.75    276    2.013 ns     -45 mV       fails
+sn_fp_hot   3.0     2.0     280    2.020 ns     104 mV       passes
+sn_fp_hot   3.0     2.25    280    2.020 ns     158 mV       passes
+fn_sp_cold  0.75    3.0     280    -0.046 ns    274 mV       fails
+fn_sp_cold  1.0     3.0     280    0.202 ns     273 mV       passes
+fn_sp_cold  1.25    3.0     280    0.448 ns     274 mV       passes
+fn_sp_cold  3.0     2.0     280    2.195 ns     88 mV        fails
+fn_sp_cold  3.0     2.25    280    2.195 ns     197 mV       passes
+fn_sp_cold  1.25    2.75    280    0.449 ns     274 mV       passes
+=========== ======= ======= ====== ============ ============ =========
 
-At every corner a high time of 0.75 ns still wrote and read every bit,
-because the wordline enable falls 0.34 to 0.45 ns after CLK falls. The far
-cell then flipped 0.04 to 0.21 ns after CLK had fallen, and the setting fails
-the second test. At 1.0 ns the far cell flipped 0.04 ns (sn_fp_hot), 0.06 ns
-(ss_cold) and 0.21 ns (fn_sp_cold) before CLK fell.
-
-The low time is set by the data lines. In a write the driver pulls ``dl``
-or ``dlb`` of each bit to ground through the mux, and the data lines have no
-precharge of their own. They are restored through the mux by the bitline
-precharge devices, which turn on only when CLK is low, the delayed wordline
-enable has fallen and ``sae`` has ended. After a write this happens 1.15 ns
-after CLK falls at ss_cold, 0.92 ns at sn_fp_hot and 1.00 ns at fn_sp_cold,
-and the precharge ends about 0.2 ns after the next rising edge. A low time of
-1.5 ns at ss_cold leaves about 0.5 ns of precharge. The pulled data line then
-starts the next read near 0.5 V against 1.25 to 1.45 V on its partner, and a
-read of another word of the same columns resolves to the value just written
-(48 of 280 bits wrong). This is the failure "Read after a write at a 3 ns
-cycle" in the design failures. With 2.25 ns at ss_cold the read of word 13
-after the write of word 1 starts with its data lines within 20 mV of each
-other, the read of word 0 after the write of word 31 starts with the pulled
-line at 1.15 V against 1.51 V, and the smallest differential at ``sae`` is
-262 mV, against 264 mV with 3.0 ns. The differential collapses between 2.0
-and 2.25 ns rather than falling gradually.
+At 0.75 ns high every bit was still written and read, because the wordline
+enable falls 0.34 to 0.45 ns after CLK, but the far cell flipped after CLK
+had fallen. The low time is set by the data lines. In a write the driver
+pulls ``dl`` or ``dlb`` of each bit to ground through the mux, and the data
+lines have no precharge of their own. They are restored through the mux by
+the bitline precharge devices, which turn on only when CLK is low, the
+delayed wordline enable has fallen and ``sae`` has ended, about 1 ns after
+CLK falls. When the next address reopens the latch, ``a0_l`` and ``a0_lb``
+both stand high for about 0.5 ns, and only the mux's NMOS devices restore
+the pulled line, which stops near VDD less an NMOS threshold. A read of
+another word of the same columns then starts with the differential of the
+written value, and with too short a low time it resolves to that value
+(the failures "Read after a write at a 3 ns cycle" and "Clock minimums found
+on the schematic missed with the drawn slice" in the design failures).
 
 Stated minimums
 ~~~~~~~~~~~~~~~
 
 The stated high and low times are each one 0.25 ns step above the longest
-found limit: 1.25 ns (25 % above 1.0 ns) and 2.5 ns (11 % above 2.25 ns).
-One step was judged enough for the low time because the differential at
-2.25 ns is already the full differential of a 3.0 ns low time, and 2.5 ns
-stands 0.5 ns clear of the first failing setting. The 2.5 ns also keeps the
-checkerboard and unique-word runs at the stated minimum rather than under
-it. Both margins cover schematic runs only. The clock rows run on the
-extracted slice once the slice's layout is in the configuration, so a
-heavier data line shows there as a failing row, not as a silent shift.
-
-=========== ======== ============ ================ ===============
-Corner      Bits     Far flip     Margin to CLK    Smallest dl
-                     after CLK    fall             differential
-=========== ======== ============ ================ ===============
-ss_cold     280      1.019 ns     0.286 ns         292 mV
-sn_fp_hot   280      0.999 ns     0.281 ns         178 mV
-fn_sp_cold  280      0.871 ns     0.452 ns         313 mV
-=========== ======== ============ ================ ===============
-
-These are the clock bench at the stated minimums, ``signoff sim
-signoff/eldcol.toml clock --corner CORNER --samples 0 -j 1``. ss_cold has
-the longest low-time limit and sn_fp_hot the smallest far-flip margin, so
-the clock rows stand at those two corners.
-
-Search runs
-~~~~~~~~~~~
-
-Each search setting was a copy of the clock bench, written by
-``python3 benches/array_bench.py --high HIGH --low LOW --out FOLDER`` and run
-with ``signoff sim CONFIG BENCH --corner CORNER --samples 0 -j 1``, where
-CONFIG includes signoff/eldcol.toml and adds the copy as a bench whose post
-script reads the copy's sequence file.
-
-=========== ======= ======= ====== ============ ============ =========
-Corner      High    Low     Bits   Far margin   Smallest dl  Verdict
-=========== ======= ======= ====== ============ ============ =========
-ss_cold     1.5     3.0     280    0.536 ns     264 mV       passes
-ss_cold     1.0     3.0     280    0.061 ns     298 mV       passes
-ss_cold     0.75    3.0     280    -0.197 ns    287 mV       fails
-ss_cold     3.0     2.5     280    2.036 ns     289 mV       passes
-ss_cold     3.0     2.25    280    2.036 ns     262 mV       passes
-ss_cold     3.0     2.0     280    2.035 ns     72 mV        fails
-ss_cold     3.0     1.5     232    1.969 ns     -341 mV      fails
-ss_cold     1.0     2.25    280    0.061 ns     262 mV       passes
-sn_fp_hot   1.5     3.0     280    0.532 ns     179 mV       passes
-sn_fp_hot   1.0     3.0     280    0.038 ns     189 mV       passes
-sn_fp_hot   0.75    3.0     280    -0.213 ns    179 mV       fails
-sn_fp_hot   3.0     1.75    280    2.029 ns     176 mV       passes
-sn_fp_hot   3.0     1.5     280    2.029 ns     48 mV        fails
-sn_fp_hot   1.0     1.75    280    0.036 ns     180 mV       passes
-fn_sp_cold  1.0     3.0     280    0.206 ns     319 mV       passes
-fn_sp_cold  1.0     1.75    280    0.207 ns     156 mV       passes
-fn_sp_cold  0.75    3.0     280    -0.040 ns    309 mV       fails
-fn_sp_cold  3.0     2.0     280    2.202 ns     269 mV       passes
-fn_sp_cold  3.0     1.75    280    2.200 ns     162 mV       passes
-fn_sp_cold  3.0     1.5     280    2.185 ns     -3 mV        fails
-=========== ======= ======= ====== ============ ============ =========
+found limit: 1.25 ns (25 % above 1.0 ns) and 2.75 ns (10 % above 2.5 ns).
+At 2.5 ns low the smallest differential at ss_cold is 127 mV and at 2.75 ns
+216 mV, against 247 mV with 3.0 ns. The stated pair was run at fn_sp_cold in
+the search (last line of the table above). At ss_cold and sn_fp_hot it is
+the clock bench itself, whose rows hold it in the full signoff run. The
+first search, on the schematic with estimated wire loads, found 1.0 ns high
+at every corner and 2.25 ns low at ss_cold. The drawn slice's heavier data
+lines moved the low limit by one step.
 
 Wire loads
 ----------

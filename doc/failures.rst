@@ -299,16 +299,54 @@ Read after a write at a 3 ns cycle
    with that case in the sequence, the stated minimums are set above it,
    and the clock bench holds the case at those minimums.
 
+Clock minimums found on the schematic missed with the drawn slice
+   The first search, on the schematic, set the minimums at 1.25 ns high and
+   2.5 ns low. With the first drawn slice in place the clock bench lost the
+   first read after the writes (word 0 after word 31, where the mux also
+   changes columns) at ss_cold and sn_fp_hot, and one read in 14 at 1.25 ns
+   high (clock bench, signoff sim at each corner). Two things added up. The
+   extracted ``dl`` and ``dlb`` carry about 7 fF each against the 2 fF
+   estimate, and while the reopened address latch moves ``a0_l`` and
+   ``a0_lb`` both stand high for about 0.5 ns, so only the mux's NMOS
+   devices restore the data line that the write pulled down, and it stops
+   near 0.86 V at sn_fp_hot. The drawn delayed sense enable was also slower,
+   so a sense pulse cut short by CLK's fall ended before the completion
+   latch had pulled the low node down. With the delay stage shortened (the
+   failure above) the search was repeated on the drawn slice, and the stated
+   low time is now 2.75 ns. A precharge of the data lines of their own
+   would take the write's pulled line out of the low time.
+
 Column slice with mismatch
 --------------------------
 
 Reads of 0 lost through the delayed enable's wiring
-   With mismatch the extracted slice loses the read of 0 in 31 of 100
-   samples at ss_cold, where the schematic loses none (column bench with
-   ``--samples 100``, the extracted slice in a scratch copy of the macro's
-   configuration). The delayed enable carries 3.8 fF of wiring, because the
-   second delay stage sits beside the tail and the completion switch beside
-   the completion latch, two rows apart. One failing sample reads correctly
-   with a quarter of that wiring and still fails with half of it, so the
-   second stage must be drawn next to the completion switch, or the delay
-   shortened, before the macro's configuration takes the drawn slice.
+   With mismatch the first extracted slice lost the read of 0 in 31 of 100
+   samples at ss_cold, 3 of 100 at ss_cold and 85 C and 12 of 200 at
+   fn_sp_cold and 1.95 V, where the schematic lost none (column bench with
+   mismatch, the extracted slice in a scratch copy of the macro's
+   configuration). The delayed enable carried 3.8 fF of wiring, because the
+   second delay stage sat beside the tail and the completion switch two rows
+   lower, and it rose 0.90 ns after ``sae`` at ss_cold against 0.51 ns in
+   the schematic (scratch copy of the column bench at ss_cold without
+   mismatch, ngspice).
+
+   The second stage and the completion switch now sit together at the left
+   edge of the completion row and of the latch well, the switch split into
+   two 1 um devices to fit beside the stage. The delayed enable fell to
+   2.0 fF, but the first stage's output, which now runs down from the tail,
+   rose from 1.7 to 4.5 fF, and the delay only fell to 0.82 ns. With the
+   whole delay at the left edge it was 0.84 ns, because ``sae`` then ran
+   beside the first stage's output. Most of what remains is the stage's own
+   gate pads and contacts, and with the wiring of both delay nodes taken out
+   of the extracted netlist the delay returns to the schematic's. The second
+   stage was therefore shortened from L = 0.8 to 0.5 um in the schematic as
+   well, which gives 0.59 ns drawn and 0.34 ns in the schematic at ss_cold.
+
+   The extracted slice now loses no read in 100 samples at ss_cold and
+   85 C and none in 20 at fn_sp_cold, 1.95 V, at 0 and at 85 C, and it
+   loses the read of 0 in 1 of 100 samples at ss_cold (column bench, signoff
+   sim with each row's samples). In that sample (62) the delayed enable
+   rises 0.70 ns after ``sae``, 0.13 ns before ``sae`` falls, and the low
+   node only reaches 0.58 V. It reads correctly with the wiring of the two
+   delay nodes taken out (0.49 ns), so the delay still needs a shorter drawn
+   path from the first stage, or a longer sense pulse.

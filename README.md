@@ -24,10 +24,13 @@ an NMOS pair that steers a current-source tail into a cross-coupled PMOS latch.
 ```
 
 Each row holds two words interleaved bit by bit, so column 2i + A[0] carries bit i.
-The blocks, their ports and the places where the design departs from its plan are
-in doc/architecture.rst. The sense amplifier's error budget is doc/error_budget.rst,
-the review of the plan is doc/design_review.rst and the failures met on the way are
-doc/failures.rst.
+The column slice (two precharges, the mux and the sense amplifier of one bit) is
+drawn by layout/column_slice.tcl, a Magic script on the kit's device generators,
+and every bench that holds the slice simulates its extracted netlist. The blocks,
+their ports, the timing, the wire loads and the places where the design departs
+from its plan are in doc/architecture.rst. The sense amplifier's error budget is doc/error_budget.rst,
+the reviews are doc/design_review.rst, the runs at the crossing corners are
+doc/corners.rst and the failures met on the way are doc/failures.rst.
 
 ## Results
 
@@ -102,14 +105,17 @@ and Q toggles on every read.
 
 ```
 make          # the array bench at tt, printing its figures
-make check    # the tests, then signoff run on each configuration in signoff/
+make check    # the tests, the slice's layout, then signoff run on each configuration in signoff/
 ```
 
 Both install the Python packages that the project imports (requirements.txt).
 `make BENCH CORNER=ss_cold` runs one bench at one corner, for BENCH in array,
-unique, column, offset, write, headroom and noise. `make netlists` types out the
-generated netlists again (spice/array.spice, spice/eldcol.spice and the array and
-unique-word benches).
+unique, clock, column, offset, write, headroom and noise. `make layout` writes the
+slice's GDS to build/layout/, `make layout-plot` draws doc/column_slice.png from it,
+and `make crossings` runs the benches at the crossing corners outside CI and
+rewrites the table in doc/corners.rst. `make netlists` types out the
+generated netlists again (spice/array.spice, spice/eldcol.spice, and the array,
+unique-word, clock and column benches).
 
 ## Tools
 
@@ -117,5 +123,7 @@ unique-word benches).
   `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is
   on the pending list, signoff/pending.
 - ngspice (45 was used).
+- Magic (8.3.629 was used) for the slice's layout, with Netgen and KLayout for
+  signoff's LVS and DRC.
 - The SKY130 kit (sky130A) under PDK_ROOT.
 - Python 3 with numpy, scipy, matplotlib and pytest.
