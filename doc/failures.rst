@@ -349,4 +349,7 @@ Reads of 0 lost through the delayed enable's wiring
    rises 0.70 ns after ``sae``, 0.13 ns before ``sae`` falls, and the low
    node only reaches 0.58 V. It reads correctly with the wiring of the two
    delay nodes taken out (0.49 ns), so the delay still needs a shorter drawn
-   path from the first stage, or a longer sense pulse.
+   path from the first stage, or a longer sense pulse. The schematic with the
+   shorter stage reads correctly in every sample of the same rows, and its
+   offset sigma rose from 6.1 to 6.6 mV at tt (offset bench with 40 samples,
+   signoff sim with ``--schematic``).

@@ -173,16 +173,48 @@ vwire m1 $g1 $pad10 $stub 0.26
 via1 $g1 $stub h
 hwire m2 $stub $g1 $x_y
 via2 $x_y $stub
-set pad12 [lindex [device sa_m12 nfet 2 0.15 1 5.1 10.1 $bottom] 1]
 set pad18 [lindex [device sa_m18 nfet 1.5 0.15 1 6.1 9.7 $top] 0]
 via1 $xc 9.25
-via1 4.88 9.6
 hwire m2 9.25 [expr {2 * $xc - 4.88}] 4.88
-vwire m2 4.88 9.25 9.6 0.26
-hwire m1 9.6 5.32 5.88 0.23
 vwire m1 6.32 8.25 9.7 0.23
-via1 5.1 $pad12 h
-hwire m2 $pad12 5.1 1.6
+
+# The completion switch sits at the left edge beside the second delay stage,
+# split in two to fit, so that the delayed enable is a short local net. Its
+# source runs back over the row to the sae switch, which has pulled it low by then.
+set pad15 [lindex [device sa_m15 pfet 0.84 0.5 1 1.27 6.35 $bottom] 1]
+set pad16 [lindex [device sa_m16 nfet 0.42 0.5 1 1.27 9.0 $top] 0]
+set pad12 [lindex [device sa_m12a nfet 1 0.15 1 0.8 10.9 $bottom] 1]
+device sa_m12b nfet 1 0.15 1 1.8 10.9 $bottom
+vwire m1 0.875 6.35 7.45 0.23
+vwire m1 0.875 8.25 9.0 0.23
+
+# delayed enable, the switch halves joined on poly
+rect poly 0.8 [expr {$pad12 - 0.14}] 1.8 [expr {$pad12 + 0.14}]
+rect m1 1.62 [expr {$pad12 - 0.13}] 1.98 [expr {$pad12 + 0.13}]
+via1 1.665 6.35
+via1 1.665 9.0
+vwire m2 1.6 6.35 $pad12
+via1 0.8 $pad12 h
+hwire m2 $pad12 0.8 1.6
+
+# lat on the outer strips, lat_a on the inner ones
+via1 0.58 10.6
+via1 2.02 10.6
+hwire m2 10.6 0.58 2.1
+vwire m2 2.1 9.25 10.6
+hwire m1 11.15 1.02 1.58 0.23
+via1 1.3 11.15 h
+hwire m2 11.25 1.3 5.3
+vwire m2 5.3 9.6 11.25
+via1 5.3 9.6
+hwire m1 9.6 5.3 5.88 0.23
+
+# first stage output from the trunk
+foreach y [list $pad15 $pad16] {
+    via1 1.12 $y h
+    hwire m2 $y 1.12 $x_sae_d
+    via2 $x_sae_d $y
+}
 via1 6.1 $pad18 h
 hwire m2 $pad18 6.1 $x_sae
 via2 $x_sae $pad18
@@ -250,22 +282,6 @@ hwire m1 19.84 0.575 2.665 0.23
 via1 0.575 19.84
 hwire m2 19.84 0.575 $x_sae_d
 via2 $x_sae_d 19.84
-
-# The second stage sits at the left edge of the completion row and of the
-# latch well, next to the completion switch. Its output loads a stage of
-# L = 0.8 um, where a long delayed enable cost reads of 0 with mismatch.
-set pad15 [lindex [device sa_m15 pfet 0.84 0.8 1 1.12 6.35 $bottom] 1]
-set pad16 [lindex [device sa_m16 nfet 0.42 0.8 1 1.12 9.0 $top] 0]
-vwire m1 0.575 6.35 7.45 0.23
-vwire m1 0.575 8.25 9.0 0.23
-via1 1.665 6.35
-via1 1.665 9.0
-vwire m2 1.6 6.35 9.0
-foreach y [list $pad15 $pad16] {
-    via1 1.12 $y h
-    hwire m2 $y 1.12 $x_sae_d
-    via2 $x_sae_d $y
-}
 
 # vss plates under the pair's input trunks, across the delay
 foreach x [list $x_dl $x_dlb] {
