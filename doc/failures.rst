@@ -342,14 +342,14 @@ Reads of 0 lost through the delayed enable's wiring
    stage was therefore shortened from L = 0.8 to 0.5 um in the schematic as
    well, which gives 0.59 ns drawn and 0.34 ns in the schematic at ss_cold.
 
-   The extracted slice now loses no read in 100 samples at ss_cold and
-   85 C and none in 20 at fn_sp_cold, 1.95 V, at 0 and at 85 C, and it
-   loses the read of 0 in 1 of 100 samples at ss_cold (column bench, signoff
-   sim with each row's samples). In that sample (62) the delayed enable
-   rises 0.70 ns after ``sae``, 0.13 ns before ``sae`` falls, and the low
-   node only reaches 0.58 V. It reads correctly with the wiring of the two
-   delay nodes taken out (0.49 ns), so the delay still needs a shorter drawn
-   path from the first stage, or a longer sense pulse. The schematic with the
-   shorter stage reads correctly in every sample of the same rows, and its
-   offset sigma rose from 6.1 to 6.6 mV at tt (offset bench with 40 samples,
-   signoff sim with ``--schematic``).
+   At L = 0.5 the extracted slice lost no read in 100 samples at ss_cold and
+   85 C and none in 20 at fn_sp_cold, 1.95 V, at 0 and at 85 C, but it lost
+   the read of 0 in 1 of 100 samples at ss_cold (column bench, signoff sim
+   with each row's samples). In that sample (62) the delayed enable rose
+   0.70 ns after ``sae``, 0.13 ns before ``sae`` fell, and the low node only
+   reached 0.58 V. The second stage is now at L = 0.35 um, in the schematic
+   and the layout. The extracted slice then loses no read in 100 samples at
+   ss_cold, 100 at ss_cold and 85 C, and 200 at 1.95 V at 0 and 85 C (column
+   bench at ss_cold with each row's samples and ``at`` settings, signoff
+   sim), and its offset sigma over 40 samples is 5.0 to 6.7 mV across the
+   five corners (offset bench, signoff sim).

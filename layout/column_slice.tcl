@@ -181,8 +181,8 @@ vwire m1 6.32 8.25 9.7 0.23
 # The completion switch sits at the left edge beside the second delay stage,
 # split in two to fit, so that the delayed enable is a short local net. Its
 # source runs back over the row to the sae switch, which has pulled it low by then.
-set pad15 [lindex [device sa_m15 pfet 0.84 0.5 1 1.27 6.35 $bottom] 1]
-set pad16 [lindex [device sa_m16 nfet 0.42 0.5 1 1.27 9.0 $top] 0]
+set pad15 [lindex [device sa_m15 pfet 0.84 0.35 1 1.27 6.35 $bottom] 1]
+set pad16 [lindex [device sa_m16 nfet 0.42 0.35 1 1.27 9.0 $top] 0]
 set pad12 [lindex [device sa_m12a nfet 1 0.15 1 0.8 10.9 $bottom] 1]
 device sa_m12b nfet 1 0.15 1 1.8 10.9 $bottom
 vwire m1 0.875 6.35 7.45 0.23

@@ -29,9 +29,9 @@ xm8 tail vbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.6 as=1.16 pd=4.3 p
 * The resolved low node stops at the pair's common source, near the output latch's
 * trip point at some corners. Once the pmos latch has decided, a cross-coupled nmos
 * pair switched by a delayed sae pulls that node towards ground for the rest of
-* the sense pulse. It turns on about 0.35 ns after sae at tt in the drawn slice and
-* 0.21 ns in this schematic, so with a small input its own mismatch enters the
-* decision, at about 0.15 mV per mV.
+* the sense pulse. It turns on soon after sae, so with a small input its own
+* mismatch enters the decision (about 0.15 mV per mV with the second delay stage
+* at L = 0.8, error budget).
 xm10 y yb lat vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.15 pd=2.58 ps=1.3
 xm11 yb y lat vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.15 pd=2.58 ps=1.3
 * sae in the stack as well, so the latch lets go at once when sae falls rather than
@@ -42,9 +42,10 @@ xm18 lat_a sae vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.22 as=0.44 pd=1
 * stage that sets the delay. The second stage is sized for the drawn slice, whose
 * wiring and gate pads add about 2 fF to each delay node. At L = 0.8 the drawn
 * delay was 0.82 ns at ss_cold against 0.51 ns here, and reads of 0 failed with
-* mismatch. At L = 0.5 the drawn delay is 0.59 ns there and this one 0.34 ns.
+* mismatch. At L = 0.5 the drawn delay was 0.59 ns there and one read in 100
+* samples still failed. At L = 0.35 none failed.
 xm13 sae_d sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm14 sae_d sae vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm15 sae_late sae_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm16 sae_late sae_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm15 sae_late sae_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm16 sae_late sae_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends sense_amp
