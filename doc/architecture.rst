@@ -273,6 +273,59 @@ bitline loads were 5 fF to ground with no coupling in the first landing, 2 to
 (``dl``, ``dlb`` and the nets inside it) comes from its extraction and is
 given under Column slice layout.
 
+Column slice layout
+-------------------
+
+The column slice is drawn by layout/column_slice.tcl, 7.0 um wide and
+31.0 um tall, so the column pitch it implies is 3.5 um. The bitlines enter
+from the top on metal 2 at that pitch. Below them are stacked the
+precharges, the mux, the tail with the first stage of the sense enable delay
+in a well of its own beside it, the input pair, the completion latch, the
+output reset and the PMOS latch. The second delay stage and the completion
+switch sit together at the left edge of the slice. Every port is labelled on
+metal in the top cell.
+
+The input pair is a 2 x 2 cross: two rows of two 1.5 / 0.5 um fingers, each
+row on a shared source, with the ``dl`` finger on the left in the upper row
+and on the right in the lower one. Each row ends in a dummy of the same size
+whose gate, source and drain are tied to ``vss``. The PMOS latch and the
+completion pair are mirrored about the vertical axis, and ``dl`` and ``dlb``
+run on the same layers over the same lengths (17.3 and 17.2 um of metal 3 and
+6.9 um of metal 2 each). Grounded metal 3 shields and metal 2 plates separate
+the trunks of ``y``, ``yb``, ``dl`` and ``dlb`` from the sense enable and its
+delayed copies.
+
+The extraction (capacitance only) gives 6.99 fF of wiring on ``dl`` and
+6.86 fF on ``dlb``, of which 1.36 fF lies between the two, against the 2 fF
+per node that the schematic estimated before. ``y`` and ``yb`` carry 7.48 and
+7.21 fF, and ``sae`` 5.65 fF. The delayed enable carries 2.0 fF and the first
+delay stage's output 4.3 fF, most of it in the gate pads and contacts of the
+second stage and in the trunk from the tail. That wiring made the drawn delay
+much longer than the schematic's, and reads were lost with mismatch at
+ss_cold, so the second stage is L = 0.35 um in both (design failures, "Reads
+of 0 lost through the delayed enable's wiring").
+
+============================================  ==========  ==========
+Figure at tt                                  Schematic   Extracted
+============================================  ==========  ==========
+Bitline differential at ``sae`` (mV)          331.5       253.2
+First ``sae`` rise (ns)                       3.319       3.380
+Offset without mismatch (mV)                  0.02        3.12
+Offset sigma, 40 samples (mV)                 7.15        6.05    
+============================================  ==========  ==========
+
+The figures come from the column and offset benches with ``signoff sim`` at
+tt, with ``--schematic`` for the schematic column (the extracted sigma is
+from the full signoff run). The bitline differential falls by about a quarter
+because the selected bitline pair now carries the slice's ``dl`` and ``dlb``
+wiring, the coupling between them and 0.52 fF between each bitline and its
+complement, all of which the cell current must discharge. The same loss
+appears at ss_cold (347.3 against 269.4 mV) and sn_fp_hot (209.9 against
+172.7 mV). The sense enable arrives 61 ps later because each of the eight
+slices adds 5.65 fF of ``sae`` wiring. The offset without mismatch comes from
+what is left of the asymmetry, mainly 0.16 fF from ``dlb`` to ``y`` against
+0.04 fF from ``dl`` to ``yb``.
+
 Departures from the plan
 ------------------------
 

@@ -2,11 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it,
-and a second reading of the plan found three more cases. Each row gives the
-failing case, its severity, the fix or the reason for none, the test or run
-that covers it and its state. A state of met means that the covering rows pass
-in the full signoff run on the schematic, and what is still open is listed in
-``signoff/pending``. Every figure in the tables is from the full signoff run
+and a second reading of the plan found three more cases. The first landing
+was then reviewed in turn (third review). Each row gives the failing case, its
+severity, the fix or the reason for none, the test or run that covers it and
+its state. A state of met means that the covering rows pass in the full
+signoff run, on the drawn slice where the bench holds it, and what is still
+open is listed in ``signoff/pending``. Every figure in the tables is from the full signoff run
 that ``bash .ci/run`` made on a clean clone on 2026-12-25.
 
 First review
@@ -136,10 +137,12 @@ Second review
      - Minimum CLK high and low times are undefined, and a CLK fall during
        ``sae`` restarts precharge.
      - Precharge, the amplifier reset and the latch reopening wait for the end
-       of ``sae``. The datasheet states the high and low times that the runs
-       simulate.
-     - array and unique runs at 2.5 ns high and low
-     - pending, shorter CLK times not run
+       of ``sae``. The shortest high and low times were searched at ss_cold,
+       sn_fp_hot and fn_sp_cold and are stated with a margin (architecture,
+       Timing).
+     - clock_minimum_reads, clock_minimum_differential and
+       clock_minimum_far_write (clock bench at 1.25 ns high and 2.75 ns low)
+     - met at ss_cold and sn_fp_hot
 
 Third review
 ------------
@@ -170,7 +173,7 @@ The first landing was reviewed by reading its netlists, benches and waveforms, a
        smallest DL differential at ``sae`` and the lowest read wordline peak.
      - bitline_differential, read_failures, read_failures_slow_hot (column
        bench); dl_diff_min, wl_peak (array run)
-     - STATE_L1
+     - met at every corner on the drawn slice
    * - L2
      - moderate
      - The offset search never checked that the ends of its bracket decide
@@ -179,7 +182,7 @@ The first landing was reviewed by reading its netlists, benches and waveforms, a
        decide opposite ways. A row holds the mean and the sigma together. A
        test injects 150 mV and must get no figure.
      - offset_3sigma (offset bench), tests/test_offset.py
-     - STATE_L2
+     - met
    * - L3
      - moderate
      - At ss_cold with a 3 ns cycle a read right after a write of the opposite
@@ -188,7 +191,7 @@ The first landing was reviewed by reading its netlists, benches and waveforms, a
        sn_fp_hot and fn_sp_cold with a sequence that holds the case, and stated
        with a margin under Timing in the architecture document.
      - clock bench at the stated minimums
-     - STATE_L3
+     - met at ss_cold and sn_fp_hot at 1.25 ns high and 2.75 ns low
    * - L4
      - moderate
      - The write bench took the second flip at the cell node's second crossing,
@@ -197,7 +200,7 @@ The first landing was reviewed by reading its netlists, benches and waveforms, a
      - Each flip is measured inside its own write's window, and the number of
        writes that flipped is printed as a count.
      - write_flip, writes_flipped (write bench)
-     - STATE_L4
+     - met at every corner
    * - L5
      - minor
      - The bitline wire load was 5 fF for about 43 um of metal 2, against 7 to
@@ -208,7 +211,7 @@ The first landing was reviewed by reading its netlists, benches and waveforms, a
        carry 3.5 fF to ground and 2.2 fF to each neighbour. The slice's own
        wiring comes from its extraction.
      - every whole-macro and column bench
-     - STATE_L5
+     - done
    * - L6
      - minor
      - The output latch's input inverters trip above the amplifier's balanced
@@ -218,14 +221,14 @@ The first landing was reviewed by reading its netlists, benches and waveforms, a
        from an amplifier at the 90 mV floor and counts dips, wrong values and
        double toggles. The latch is unchanged.
      - output_latch_held (headroom bench)
-     - STATE_L6
+     - met at every corner
    * - L7
      - minor
      - The noise bench integrated over a band set by tt's resolution time at
        every corner.
      - Each corner's band is taken from its own resolution time.
      - noise_estimate (noise bench)
-     - STATE_L7
+     - done; the estimate stays pending over 1 mV at ss_cold and fn_sp_cold
    * - L8
      - minor
      - At the end of a write in the array run at tt ``bl0`` falls to about
@@ -234,4 +237,4 @@ The first landing was reviewed by reading its netlists, benches and waveforms, a
        the falling wordline's charge on a half-selected bitline that the cell
        has discharged. The cells of that column keep their data.
      - a copy of the array bench at tt that saves column 0's cells
-     - STATE_L8
+     - explained

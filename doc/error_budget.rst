@@ -233,22 +233,27 @@ both corners. The completion pair weighs more at tt than at fn_sp_cold,
 because at tt it turns on as the falling node passes 0.6 VDD, and at
 fn_sp_cold 0.15 ns later (scratch copy of the headroom deck, above).
 
-=============== ======= ========== ========= ============ ===============================================
+=============== ======= ========== ========= ============ ==============================================
 Corner          Samples Sigma (mV) Mean (mV) Nominal (mV) Runs
-=============== ======= ========== ========= ============ ===============================================
-tt              40      6.14       -0.18     0.006        offset at tt, --samples 40 and 0
-ss_cold         40      5.75       -0.18     0.006        offset at ss_cold, --samples 40 and 0
-fn_sp_cold      40      6.12       -0.26     0.006        offset at fn_sp_cold, --samples 40 and 0
-ff_hot          0                            0.006        offset at ff_hot, --samples 0
-sn_fp_hot       0                            0.006        offset at sn_fp_hot, --samples 0
-sf, 1.95 V, 0 C 0                            -0.006       offset at fn_sp_cold, --at vdd=1.95 --samples 0
-=============== ======= ========== ========= ============ ===============================================
+=============== ======= ========== ========= ============ ==============================================
+tt              40      6.05       2.04      3.12         full signoff run; nominal from signoff sim
+ss_cold         40      5.01       1.25                   full signoff run
+fn_sp_cold      40      5.22       1.21                   full signoff run
+ff_hot          40      6.71       3.03                   full signoff run (sigma); mean from signoff sim
+sn_fp_hot       40      5.92       1.62                   full signoff run (sigma); mean from signoff sim
+=============== ======= ========== ========= ============ ==============================================
 
-Every nominal search ended in the 12 uV interval next to zero. The sigma
-meets the specification's 10 mV limit at the three locked corners. It meets
-the 6 mV stretch goal at ss_cold and misses it at tt and fn_sp_cold. The mean
-is within 0.3 mV of zero, because the output latch loads ``y`` and ``yb``
-equally whatever it holds (doc/failures.rst, "Sense amplifier").
+The figures are from the drawn slice with the second delay stage at
+L = 0.35 um. The means at tt, ss_cold and fn_sp_cold are the middle of the
+offset_mean_3sigma row's two figures. The means at ff_hot and sn_fp_hot are
+from the offset bench with 40 samples at every corner (signoff sim, same
+netlist and seeds). The sigma meets the specification's 10 mV limit at every
+corner and the 6 mV stretch goal at all but tt and ff_hot. The mean of 1 to
+3 mV and the nominal 3.1 mV at tt come from the drawn slice's remaining
+asymmetry (architecture, Column slice layout). On the schematic the nominal
+offset is 0.02 mV at tt and the sigma 7.15 mV (offset bench, signoff sim
+with ``--schematic``), because the shorter delay lets the completion pair's
+mismatch enter earlier.
 
 Noise
 -----
@@ -263,19 +268,22 @@ ngspice's Sparse 1.3 solver, as their logs state, not KLU, which breaks
 .noise. This is a .noise estimate, because ngspice has no periodic noise
 analysis and its devices are silent in transient.
 
-========== =========== ========== =========== ==================== ===================
-Corner     tau (ns)    Band (MHz) vn (uV rms) vbias noise (uV rms) Run
-========== =========== ========== =========== ==================== ===================
-tt         0.355       705        789         150                  noise at tt
-ss_cold    0.470       532        1039        143                  noise at ss_cold
-ff_hot     0.280       893        889         158                  noise at ff_hot
-sn_fp_hot  0.508       492        664         149                  noise at sn_fp_hot
-fn_sp_cold 0.368       679        1470        145                  noise at fn_sp_cold
-========== =========== ========== =========== ==================== ===================
+========== =========== ========== =========== ===================
+Corner     tau (ns)    Band (MHz) vn (uV rms) Run
+========== =========== ========== =========== ===================
+tt         0.246       1015       1044        full signoff run
+ss_cold    0.417       599        1108        full signoff run
+ff_hot     0.187       1335       1112        full signoff run
+sn_fp_hot  0.370       675        797         full signoff run
+fn_sp_cold 0.304       822        1680        full signoff run
+========== =========== ========== =========== ===================
 
-The estimate exceeds the 1 mV rms budget at ss_cold and fn_sp_cold, where the
-pair is deepest in triode at the balanced point and the gain ahead of the
-latch is lowest. In a scratch copy of the noise deck at fn_sp_cold with a
+The estimate exceeds the 1 mV rms budget at every corner but sn_fp_hot, and
+most at fn_sp_cold, where the pair is deepest in triode at the balanced point
+and the gain ahead of the latch is lowest. The second delay stage at
+L = 0.35 um brings the completion latch in earlier, which shortens the
+measured resolution time and widens every band: with L = 0.8 um the figures
+were 789 uV rms at tt and 1470 uV rms at fn_sp_cold. In a scratch copy of the noise deck at fn_sp_cold with a
 contribution summary and the 735 MHz band of tt's resolution time that the
 deck then fixed at every corner (1.57 mV rms in all), the four pair fingers gave
 1.23 mV rms, the PMOS latch 0.92 mV rms and the two 5 kOhm source resistances
@@ -288,20 +296,20 @@ Budget against the bitline differential
 ================================================== ============== ============
 Term                                               Worst measured Plan
 ================================================== ============== ============
-Offset, \|mean\| + 6 sigma (fn_sp_cold)            37.0 mV        60 mV + mean
-Noise, 6 sigma of the .noise estimate (fn_sp_cold) 9.4 mV         6 mV
+Offset, \|mean\| + 6 sigma (ff_hot)                43.3 mV        60 mV + mean
+Noise, 6 sigma of the .noise estimate (fn_sp_cold) 10.1 mV        6 mV
 Leakage of 15 unselected cells, ff_hot             5 mV           5 mV
 Coupling from the neighbour column and kickback    10 mV          10 mV
-Sum                                                61.4 mV        81 mV + mean
+Sum                                                68.4 mV        81 mV + mean
 Cell-current mismatch, -3 sigma                    33 %           33 %
-Required differential, sum / 0.67                  92 mV          121 mV
+Required differential, sum / 0.67                  102 mV         121 mV
 ================================================== ============== ============
 
-The offset and noise terms are measured here, and the worst of each falls at
-fn_sp_cold, where tt gives the same offset term. The leakage, coupling and
-cell-current terms are the plan's. The required differential of 92 mV is
+The offset and noise terms are measured here. The worst offset term falls at
+ff_hot and the worst noise term at fn_sp_cold. The leakage, coupling and
+cell-current terms are the plan's. The required differential of 102 mV is
 above the specification's 90 mV floor and below the 150 mV design target. The
-noise term is 3.4 mV over the plan's and the offset term 23 mV under it.
+noise term is 4.1 mV over the plan's and the offset term 17 mV under it.
 
 The column bench prints the smaller of the two reads' differentials at the
 amplifier's gates as ``sae`` crosses VDD/2 (``bl_diff_mv``, column at each
@@ -310,32 +318,35 @@ corner with ``--samples 0``).
 =============== ================== ================== =================
 Corner          bl_diff_mv (mV)    Required (mV)      Ratio
 =============== ================== ================== =================
-tt              555                92                 6.0
-ss_cold         510                92                 5.5
-ff_hot          470                92                 5.1
-sn_fp_hot       358                92                 3.9
-fn_sp_cold      775                92                 8.4
-sf, 1.95 V, 0 C 722                92                 7.8
+tt              253                102                2.5
+ss_cold         269                102                2.6
+ff_hot          238                102                2.3
+sn_fp_hot       173                102                1.7
+fn_sp_cold      301                102                2.9
 =============== ================== ================== =================
 
-The differential exceeds the required one and the 150 mV target at every
-corner, by the least at sn_fp_hot.
+The figures are from the full signoff run, with the column bench loaded as in
+the macro and the drawn slice in place. The differential exceeds the required
+one and the 150 mV target at every corner, by the least at sn_fp_hot. The
+array run prints the same measure over every read of the checkerboard
+(``dl_diff_min_mv``), 180 mV at sn_fp_hot and 253 to 312 mV at the other
+corners.
 
 Not run
 -------
 
-Every figure is from the schematic. The extracted slice has not been
-simulated. The following were not run for the current circuit.
+The following were not run for the current circuit.
 
-* The offset bench with mismatch at ff_hot, sn_fp_hot and sf, 1.95 V, 0 C
-  (nominal runs only there), and with a second seed at any corner.
-* The noise bench at sf, 1.95 V, 0 C.
-* The headroom bench at the crossings ss, 1.6 V, 85 C and ff, 1.6 V, 85 C.
+* The offset and noise benches at sf, 1.95 V, 0 C, and the offset bench with
+  a second seed at any corner.
 * The resolved levels at the end of a real sense pulse with mismatch, and with
-  the differential at the 90 mV floor or the 150 mV target. The column bench
-  gives 358 to 775 mV, and the headroom bench applies the floor with ``sae``
-  held high.
+  the differential at the 90 mV floor or the 150 mV target. The headroom
+  bench applies the floor with ``sae`` held high.
 * The trip points of the output latch's inverters in transient, and with
   mismatch. The scratch deck is a DC sweep of the ``set_b`` inverter alone.
-* The latch and completion-pair sensitivities at any corner but tt and
-  fn_sp_cold, and the noise contribution summary at any corner but fn_sp_cold.
+* The latch and completion-pair sensitivities and the noise contribution
+  summary with the second delay stage at L = 0.35 um. The figures above for
+  them are from L = 0.8 um.
+* The operating-point and resolved-level tables above with the second delay
+  stage at L = 0.35 um and the drawn slice. They are from the schematic with
+  L = 0.8 um.

@@ -34,64 +34,86 @@ doc/corners.rst and the failures met on the way are doc/failures.rst.
 
 ## Results
 
-The table is the spec/table.md that `signoff run signoff/eldcol.toml` wrote when
-`bash .ci/run` ran on a clean clone of this tree on 2026-12-25 (schematic netlists
-with estimated wire loads, no extracted layout yet). Every figure comes from the
-schematic, including the rows that name the extracted slice, because the slice is
-not drawn yet. Rows that are not met, and the parts not built yet, stand in
-signoff/pending with their reasons.
+The table joins the spec/table.md files that `signoff run signoff/eldcol.toml`
+and `signoff run signoff/column_slice.toml` wrote when `bash .ci/run` ran on a
+clean clone of this tree on 2026-12-25. The Netlist column says what each
+figure was simulated on. Every bench that holds the column slice (array,
+unique, clock, column, offset and write) simulates Magic's capacitance
+extraction of the drawn slice, with the rest of the macro on its schematic and
+estimated wire loads. The headroom and noise benches hold the amplifier alone
+and stay on its schematic. signoff's own table for the macro labels every row
+"on the schematic", because the rest of the macro is not drawn; the run's
+decks hold the extraction, which .ci/run checks (signoff/pending,
+extracted_slice_label). Rows that are not met, and the parts not built yet,
+stand in signoff/pending with their reasons. The slice's own configuration
+passed DRC (KLayout and Magic), LVS, extraction, its offset row and its
+layout fault, with a last line of SIGNOFF PASS.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Checkerboard written over its inverse and read back, whole macro, typical corner | at least 256 | 256 | bits | tt | 256 | 256 | met on the schematic |
-| Checkerboard written over its inverse and read back, whole macro, every corner | at least 256 | 256 | bits | tt | 256 | 256 | met on the schematic |
-| Read access, clock to valid output, whole macro with the extracted slice | at most 4 | 2.1821 | ns | ss_cold | 1.1121 | 2.1821 | met on the schematic |
-| Sense offset sigma, untrimmed, extracted slice | at most 10 | 6.1352 | mV | tt, sigma of 40 samples | 5.7453 | 6.1352 | met on the schematic |
-| Bitline differential at sense enable, with unselected-cell leakage, transistors | at least 90 | 358.31 | mV | sn_fp_hot | 358.31 | 774.69 | met on the schematic |
-| Read failures in 100 mismatch runs at 1.6 V and the slow corner, one column, transistors | at most 0 | 0 | reads | ss_cold sample 1 | 0 | 0 | met on the schematic |
-| Cell flip after wordline rise, transistors | at most 1.5 | 0.49293 | ns | sn_fp_hot | 0.31507 | 0.49293 | met on the schematic |
-| Read energy per access, transistors | at most 3 | 3.7212 | pJ | tt | 3.7212 | 3.7212 | missed on the schematic |
-| Model against transistors on bitline differential at sense enable | at most 15 |  | % |  |  |  | not measured |
-| Read access at the typical corner, stretch | at most 2.5 | 1.432 | ns | tt | 1.432 | 1.432 | met on the schematic (stretch) |
-| Sense offset sigma, stretch | at most 6 | 6.1352 | mV | tt, sigma of 40 samples | 5.7453 | 6.1352 | missed on the schematic (stretch) |
-| March C- controller against its reference sequence and injected faults | at most 0 |  | failures |  |  |  | not measured |
-| Unknown outputs after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| Routing and antenna violations after the OpenROAD flow | at most 0 |  | violations |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| 32 address-derived words, all different, written over their inverse and read back, whole macro | at least 256 | 256 | bits | tt | 256 | 256 | met on the schematic |
-| Read failures with mismatch at sf, 1.95 V, 0 and 85 C, one column, transistors | at most 0 | 0 | reads | fn_sp_cold temp=0 vdd=1.95 sample 1 | 0 | 0 | met on the schematic |
-| Pair's upper input common-mode margin with the inputs at the precharge level, from operating points | at least 0 | -212.38 | mV | fn_sp_cold | -212.38 | 118.79 | missed on the schematic (stretch) |
-| Tail current source's V_DS less V_DSAT, from operating points | at least 0 | 378.07 | mV | ss_cold | 378.07 | 677.97 | met on the schematic (stretch) |
-| Amplifier input-referred noise, a .noise estimate in the balanced state | at most 1000 | 1570 | uV rms | fn_sp_cold | 777.93 | 1570 | missed on the schematic (stretch) |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Checkerboard written over its inverse and read back, whole macro, typical corner | at least 256 | 256 | bits | tt | 256 | 256 | met | extracted slice |
+| Checkerboard written over its inverse and read back, whole macro, every corner | at least 256 | 256 | bits | tt | 256 | 256 | met | extracted slice |
+| Read access, clock to valid output, whole macro with the extracted slice | at most 4 | 2.3581 | ns | ss_cold | 1.2033 | 2.3581 | met | extracted slice |
+| Sense offset sigma, untrimmed, extracted slice | at most 10 | 6.0491 | mV | tt, sigma of 40 samples | 5.0147 | 6.0491 | met | extracted slice |
+| Bitline differential at sense enable, with unselected-cell leakage, transistors | at least 90 | 172.73 | mV | sn_fp_hot | 172.73 | 300.58 | met | extracted slice |
+| Read failures in 100 mismatch runs at 1.6 V and the slow corner, one column, transistors | at most 0 | 0 | reads | ss_cold sample 1 | 0 | 0 | met | extracted slice |
+| Cell flip after wordline rise, transistors | at most 1.5 | 0.53877 | ns | sn_fp_hot | 0.3421 | 0.53877 | met | extracted slice |
+| Read energy per access, transistors | at most 3 | 4.1562 | pJ | tt | 4.1562 | 4.1562 | missed | extracted slice |
+| Model against transistors on bitline differential at sense enable | at most 15 |  | % |  |  |  | not measured | not built |
+| Read access at the typical corner, stretch | at most 2.5 | 1.5372 | ns | tt | 1.5372 | 1.5372 | met (stretch) | extracted slice |
+| Sense offset sigma, stretch | at most 6 | 6.0491 | mV | tt, sigma of 40 samples | 5.0147 | 6.0491 | missed (stretch) | extracted slice |
+| March C- controller against its reference sequence and injected faults | at most 0 |  | failures |  |  |  | not measured | not built |
+| Unknown outputs after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured | not built |
+| Routing and antenna violations after the OpenROAD flow | at most 0 |  | violations |  |  |  | not measured | not built |
+| Worst setup slack at the slow and fast corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured | not built |
+| Worst hold slack at the slow and fast corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured | not built |
+| 32 address-derived words, all different, written over their inverse and read back, whole macro | at least 256 | 256 | bits | tt | 256 | 256 | met | extracted slice |
+| Read failures with mismatch at sf, 1.95 V, 0 and 85 C, one column, transistors | at most 0 | 0 | reads | fn_sp_cold temp=0 vdd=1.95 sample 1 | 0 | 0 | met | extracted slice |
+| Pair's upper input common-mode margin with the inputs at the precharge level, from operating points | at least 0 | -212.38 | mV | fn_sp_cold | -212.38 | 118.79 | missed (stretch) | amplifier schematic |
+| Tail current source's V_DS less V_DSAT, from operating points | at least 0 | 378.07 | mV | ss_cold | 378.07 | 677.97 | met (stretch) | amplifier schematic |
+| Amplifier input-referred noise, a .noise estimate in the balanced state | at most 1000 | 1680 | uV rms | fn_sp_cold | 796.53 | 1680 | missed (stretch) | amplifier schematic |
+| Read failures in 100 mismatch runs at ss, 1.6 V and 85 C, one column, transistors | at most 0 | 0 | reads | ss_cold temp=85 sample 1 | 0 | 0 | met | extracted slice |
+| Output latch errors (a dip of the held value, a wrong or a double toggle) with 90 mV on the amplifier, transistors | at most 0 | 0 | errors | tt | 0 | 0 | met | amplifier schematic |
+| Sense offset, mean less and plus three sigma, untrimmed, within half the plan's 60 mV six-sigma offset term (Sense amplifier error budget, Budget against the bitline differential, offset line) | at least -30, at most 30 | 20.183 | mV | tt, 3sigma of 40 samples | -16.112 | 20.183 | met | extracted slice |
+| Sense offset sigma with mismatch at ff_hot and sn_fp_hot, untrimmed | at most 10 | 6.7056 | mV | ff_hot, sigma of 40 samples | 5.9201 | 6.7056 | met | extracted slice |
+| Writes of the far cell (a 1, then a 0) that crossed within their own cycle and held the value written, transistors | at least 2 | 2 | writes | tt | 2 | 2 | met | extracted slice |
+| Smallest data-line differential at sae over every read of the checkerboard, signed towards the stored value, whole macro, held to the specification's floor for the bitline differential | at least 90 | 180.23 | mV | sn_fp_hot | 180.23 | 311.66 | met | extracted slice |
+| Lowest peak of the selected wordline in a read of the checkerboard, as a share of VDD, whole macro. A faster wordline timer once left the macro's read wordlines at 1.08 to 1.20 V at the slow corners while the column bench passed, so the macro's own read wordline must reach near full swing, as it does in the column bench | at least 90 | 94.653 | % | ff_hot | 94.653 | 99.237 | met | extracted slice |
+| Unique words and reads after a write of their inverse into another word of the same columns, at the stated minimum CLK high (1.25 ns) and low (2.75 ns) times, whole macro | at least 280 | 280 | bits | ss_cold | 280 | 280 | met | extracted slice |
+| Smallest data-line differential at sae in the clock bench, signed towards the stored value, at the stated minimum CLK times | at least 90 | 159.7 | mV | sn_fp_hot | 159.7 | 215.59 | met | extracted slice |
+| Time from the flip of the far cell (row 15, column 15) to the fall of CLK, latest of its writes in the clock bench, at the stated minimum CLK high time | at least 0 | 0.2715 | ns | sn_fp_hot | 0.2715 | 0.2846 | met | extracted slice |
+| Sense offset sigma of the extracted slice alone, untrimmed | at most 10 | 6.6835 | mV | ff_hot, sigma of 40 samples | 4.9934 | 6.6835 | met | extracted slice |
 
 The checkerboard gave 256 of 256 bits at every corner. Its per-corner figures, from
 the same run:
 
 | Corner | Access (ns) | Read energy (pJ) | Largest bitline drop (mV) |
 |---|---|---|---|
-| tt | 1.43 | 3.72 | 906 |
-| ss_cold | 2.18 | 2.83 | 954 |
-| ff_hot | 1.11 | 4.69 | 953 |
-| sn_fp_hot | 1.78 | 2.91 | 622 |
-| fn_sp_cold | 1.88 | 2.82 | 1116 |
+| tt | 1.54 | 4.16 | 743 |
+| ss_cold | 2.36 | 3.19 | 764 |
+| ff_hot | 1.20 | 5.27 | 787 |
+| sn_fp_hot | 1.95 | 3.29 | 499 |
+| fn_sp_cold | 2.04 | 3.18 | 910 |
 
 The specification sets read energy at tt only. CPU time of each bench in the same
 run, one ngspice thread a run:
 
-| Bench | Runs | CPU s | Longest run, s |
+| Configuration and bench | Runs | CPU s | Longest run, s |
 |---|---|---|---|
-| array | 5 | 1818 | 384 |
-| unique | 1 | 340 | 340 |
-| offset | 120 | 327 | 4.1 |
-| column | 145 | 130 | 1.9 |
-| headroom | 5 | 3.1 | 0.6 |
-| write | 5 | 3.6 | 1.0 |
-| noise | 5 | 0.1 | 0.0 |
+| column_slice offset | 120 | 373 | 4.8 |
+| eldcol array | 5 | 1843 | 429 |
+| eldcol clock | 2 | 785 | 427 |
+| eldcol column | 245 | 1321 | 14.0 |
+| eldcol headroom | 5 | 4.0 | 0.9 |
+| eldcol noise | 5 | 3.6 | 0.9 |
+| eldcol offset | 200 | 554 | 3.5 |
+| eldcol unique | 1 | 348 | 348 |
+| eldcol write | 5 | 3.5 | 0.8 |
 
 The figures are ngspice's analysis time, which leaves out loading the kit's
-models. The whole of `make check` used 2961 s of user CPU and 604 s of wall time
-on 8 cores.
+models. `signoff run` used 496 s of user CPU and 76 s of wall time on the
+slice's configuration and 5463 s and 1041 s on the macro's, and the whole of
+`make check` 6048 s of user CPU and 1152 s of wall time on 8 cores.
 
 ![array bench at tt](doc/array_tt.png)
 
@@ -100,6 +122,12 @@ same CI run. It shows the last write of
 the checkerboard and the first reads: the read wordline is a short pulse that ends
 as `sae` rises, the bitlines swing by less than 1 V, the amplifier's node falls
 and Q toggles on every read.
+
+![column slice layout](doc/column_slice.png)
+
+The slice's layout, 7.0 by 31.0 um, drawn by `make layout-plot` from the GDS that
+layout/column_slice.tcl writes. The bitlines enter at the top; the input pair's
+2 x 2 cross is in the middle.
 
 ## Use
 
