@@ -100,20 +100,22 @@ run, one ngspice thread a run:
 
 | Configuration and bench | Runs | CPU s | Longest run, s |
 |---|---|---|---|
-| column_slice offset | 120 | 373 | 4.8 |
-| eldcol array | 5 | 1843 | 429 |
-| eldcol clock | 2 | 785 | 427 |
-| eldcol column | 245 | 1321 | 14.0 |
-| eldcol headroom | 5 | 4.0 | 0.9 |
-| eldcol noise | 5 | 3.6 | 0.9 |
-| eldcol offset | 200 | 554 | 3.5 |
-| eldcol unique | 1 | 348 | 348 |
-| eldcol write | 5 | 3.5 | 0.8 |
+| column_slice offset | 120 | 340 | 3.9 |
+| eldcol array | 5 | 1824 | 410 |
+| eldcol clock | 2 | 673 | 378 |
+| eldcol column | 245 | 1380 | 16.2 |
+| eldcol headroom | 5 | 5.5 | 1.6 |
+| eldcol noise | 5 | 4.0 | 1.3 |
+| eldcol offset | 200 | 520 | 3.3 |
+| eldcol unique | 1 | 342 | 342 |
+| eldcol write | 5 | 3.6 | 0.7 |
 
 The figures are ngspice's analysis time, which leaves out loading the kit's
-models. `signoff run` used 496 s of user CPU and 76 s of wall time on the
-slice's configuration and 5463 s and 1041 s on the macro's, and the whole of
-`make check` 6048 s of user CPU and 1152 s of wall time on 8 cores.
+models. `signoff run` used 493 s of user CPU and 68 s of wall time on the
+slice's configuration and 5455 s and 994 s on the macro's, and the whole of
+`make check` 6034 s of user CPU and 1094 s of wall time on 8 cores. An earlier
+clean-clone run of the same circuits, before the last documents and the
+slice check in .ci/run, gave the same tables.
 
 ![array bench at tt](doc/array_tt.png)
 
