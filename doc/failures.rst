@@ -191,6 +191,13 @@ Read energy above the limit
    at tt now gives 1.4 pJ in the control block, 1.4 pJ in the slices and
    0.5 pJ in the output latches and Q.
 
+   With the drawn slice the figure rose to 4.16 pJ at tt (full signoff run).
+   The extraction puts 34 fF of wiring on ``dl``, ``dlb``, ``y``, ``yb`` and
+   ``sae`` of each slice against the 4 fF estimated before, and ``sae`` and
+   one of ``y`` and ``yb`` swing fully in every read. The energy has not been
+   broken down again on the drawn slice, no further attempt has been made,
+   and the row stays pending.
+
 Benches
 -------
 

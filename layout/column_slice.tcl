@@ -75,6 +75,22 @@ proc device {name kind w l nf x y {extra {}}} {
 # gate i of a device centred on x
 proc gatex {x l nf i} { return [expr {$x + ($i - ($nf - 1) / 2.0) * ($l + 0.29)}] }
 
+# gate pad at x y up to the metal 3 trunk at xt
+proc gate_to_trunk {x y xt} {
+    via1 $x $y h
+    hwire m2 $y $x $xt
+    via2 $xt $y
+}
+
+# two gates on one pad row, each to the other side's trunk; the second climbs a
+# stub so that the two metal 2 runs cross on different rows
+proc crossed_gates {xa xb pad ta tb} {
+    gate_to_trunk $xa $pad $ta
+    set stub [expr {$pad + 0.5}]
+    vwire m1 $xb $pad $stub 0.26
+    gate_to_trunk $xb $stub $tb
+}
+
 # tap rail with an m1 strap, kind p (substrate) or n (well)
 proc rail {kind yc x1 x2} {
     rect m1 $x1 [expr {$yc - 0.24}] $x2 [expr {$yc + 0.24}]
@@ -131,14 +147,7 @@ foreach x [list [expr {$x_y - 0.44}] [expr {$x_yb + 0.44}]] {
 }
 via12 $x_y 4.2
 via12 $x_yb 4.2
-via1 [expr {$x_y - 0.22}] $padl h
-hwire m2 $padl [expr {$x_y - 0.22}] $x_yb
-via2 $x_yb $padl
-set stub [expr {$padl + 0.5}]
-vwire m1 [expr {$x_yb + 0.22}] $padl $stub 0.26
-via1 [expr {$x_yb + 0.22}] $stub h
-hwire m2 $stub [expr {$x_yb + 0.22}] $x_y
-via2 $x_y $stub
+crossed_gates [expr {$x_y - 0.22}] [expr {$x_yb + 0.22}] $padl $x_yb $x_y
 
 # reset and equalizer row, gates joined on li
 set extra [concat $top {viagate 0}]
@@ -165,14 +174,7 @@ via12 $x_y 9.7
 via12 $x_yb 9.7
 set g0 [gatex $xc 0.5 2 0]
 set g1 [gatex $xc 0.5 2 1]
-via1 $g0 $pad10 h
-hwire m2 $pad10 $g0 $x_yb
-via2 $x_yb $pad10
-set stub [expr {$pad10 + 0.5}]
-vwire m1 $g1 $pad10 $stub 0.26
-via1 $g1 $stub h
-hwire m2 $stub $g1 $x_y
-via2 $x_y $stub
+crossed_gates $g0 $g1 $pad10 $x_yb $x_y
 set pad18 [lindex [device sa_m18 nfet 1.5 0.15 1 6.1 9.7 $top] 0]
 via1 $xc 9.25
 hwire m2 9.25 [expr {2 * $xc - 4.88}] 4.88
@@ -238,20 +240,9 @@ via2 $x_y 13.95
 via1 $x_y 13.05
 hwire m2 13.05 $x_y $x_yb
 via2 $x_yb 13.05
-via1 $g0 $padhigh h
-hwire m2 $padhigh $g0 $x_dl
-via2 $x_dl $padhigh
-via1 $g1 $padhigh h
-hwire m2 $padhigh $g1 $x_dlb
-via2 $x_dlb $padhigh
-via1 $g0 $padlow h
-hwire m2 $padlow $g0 $x_dlb
-via2 $x_dlb $padlow
-set stub [expr {$padlow + 0.5}]
-vwire m1 $g1 $padlow $stub 0.26
-via1 $g1 $stub h
-hwire m2 $stub $g1 $x_dl
-via2 $x_dl $stub
+gate_to_trunk $g0 $padhigh $x_dl
+gate_to_trunk $g1 $padhigh $x_dlb
+crossed_gates $g0 $g1 $padlow $x_dlb $x_dl
 
 # tail switch and source
 set pad9 [lindex [device sa_m9 nfet 2 0.15 1 3.72 19.3 $bottom] 1]

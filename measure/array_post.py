@@ -18,34 +18,30 @@ def cell_of(address, bit):
     return address >> 1, 2 * bit + (address & 1)
 
 
-def expected_reads(preset, cycles):
+def replay(preset, cycles):
+    """Each cycle with the array's contents before and after it."""
     cells = np.array(preset, dtype=int)
-    reads = []
     for index, cycle in enumerate(cycles):
-        address = cycle["address"]
-        places = [cell_of(address, bit) for bit in range(BITS)]
+        before = cells.copy()
         if cycle["op"] == "write":
-            for bit, place in enumerate(places):
-                cells[place] = (cycle["data"] >> bit) & 1
-        else:
-            reads.append((index, address, np.array([cells[place] for place in places])))
+            for bit in range(BITS):
+                cells[cell_of(cycle["address"], bit)] = (cycle["data"] >> bit) & 1
+        yield index, cycle, before, cells.copy()
+
+
+def expected_reads(preset, cycles):
+    reads = []
+    for index, cycle, before, _ in replay(preset, cycles):
+        if cycle["op"] != "write":
+            address = cycle["address"]
+            reads.append((index, address, np.array([before[cell_of(address, bit)] for bit in range(BITS)])))
     return reads
 
 
 def far_writes(preset, cycles, far):
     """Write cycles that flip the far cell, with the value that each one writes."""
-    cells = np.array(preset, dtype=int)
-    flips = []
-    for index, cycle in enumerate(cycles):
-        if cycle["op"] != "write":
-            continue
-        for bit in range(BITS):
-            place = cell_of(cycle["address"], bit)
-            value = (cycle["data"] >> bit) & 1
-            if place == far and cells[place] != value:
-                flips.append((index, value))
-            cells[place] = value
-    return flips
+    return [(index, int(after[far])) for index, cycle, before, after in replay(preset, cycles)
+            if cycle["op"] == "write" and before[far] != after[far]]
 
 
 def crossings(time, values, level, start=-np.inf, end=np.inf, rising=None):
