@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/eldcol.toml
 CORNER ?= tt
-BENCHES := array unique column offset write headroom noise
+BENCHES := array unique column offset write headroom noise cosim bist flow model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP := build/setup.stamp
 
@@ -21,8 +21,18 @@ netlists:
 	$(PYTHON) benches/array_bench.py
 	$(PYTHON) benches/column_bench.py
 
-$(BENCHES): $(STAMP) netlists
+$(BENCHES): $(STAMP) netlists rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the self-test controller, compiled for the co-simulation bench
+COSIM_VVP := build/rtl/eldcol_cosim.vvp
+
+.PHONY: rtl
+rtl: $(COSIM_VVP)
+
+$(COSIM_VVP): rtl/eldcol_bist.sv benches/cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
 
 test: $(STAMP) netlists
 	$(PYTHON) -m pytest -q tests
@@ -50,8 +60,9 @@ layout:
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_slice.py
 
-# signoff reads the slice's GDS, which is built and not committed
-check: layout
+# signoff reads the slice's GDS and the controller's simulation image, which are
+# built and not committed
+check: layout rtl
 
 .PHONY: clock
 

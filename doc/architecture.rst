@@ -326,6 +326,132 @@ slices adds 5.65 fF of ``sae`` wiring. The offset without mismatch comes from
 what is left of the asymmetry, mainly 0.16 fF from ``dlb`` to ``y`` against
 0.04 fF from ``dl`` to ``yb``.
 
+Self-test controller
+--------------------
+
+rtl/eldcol_bist.sv is the March C- self-test controller in synthesisable
+SystemVerilog. It drives CE, WE, A and D of the macro and reads Q back. After
+reset it runs March C- over all 32 words and then the physical checkerboard
+of the array run, or the checkerboard alone when ``checkerboard_only`` is
+high at the release of reset.
+
+================== ========= =====================================================
+Port               Direction Meaning
+================== ========= =====================================================
+clk                in        the macro's CLK
+rst_n              in        asynchronous reset, released through two flip-flops
+checkerboard_only  in        strap, read once at the release of reset
+q[7:0]             in        the macro's Q
+ce, we, a[4:0],    out       commands, launched at the falling edge of CLK
+d[7:0]
+done               out       high once the last read has been compared
+fail               out       high from the first compare that missed
+================== ========= =====================================================
+
+============ ========= ============== =========================================
+Element      Order     Operations     Data
+============ ========= ============== =========================================
+0            up        w0             background b: 0x00 in even words, 0xFF
+                                      in odd ones
+1            up        r0, w1
+2            up        r1, w0
+3            down      r0, w1
+4            down      r1, w0
+5            down      r0
+6            0, 1, 3,  w              checkerboard: 0xFF where A[1] xor A[0]
+             2, ...                   is 0, else 0x00
+7            0, 1, 3,  r
+             2, ...
+============ ========= ============== =========================================
+
+Because the background follows A[0], a read within an element expects the
+inverse of the read before it, so a read that reaches no cell fails on the
+held Q. Across three element boundaries the first read expects the same word
+as the last one, and a no-access fault there is caught in another element.
+
+A read's Q is taken into a register at the rising edge after the read's own
+edge, which leaves the macro its whole cycle, and compared at the edge after
+that. ``done`` rises with the compare of the last read.
+
+The controller's clock is 5 ns with CLK high for 1.5 ns. Its commands leave
+falling-edge flip-flops, and sky130hd's only one with a reset takes 0.92 ns
+from its clock at the slow Liberty corner, so a 2.5 ns high time left too
+little of the low phase (design failures, "Commands and Q outside the 5 ns
+cycle in the flow"). With 1.5 ns high the commands have 2.0 ns to settle and
+reach the macro 1.5 ns before it takes them. The macro was run in that
+condition with the clock bench's sequence at every corner, written by
+``python3 benches/array_bench.py --high 1.5 --low 3.5 --late 2.0 --out
+FOLDER`` and run with ``signoff sim`` as in Found limits.
+
+=========== ====== ============ ============ ===========
+Corner      Bits   Far margin   Smallest dl  Access
+=========== ====== ============ ============ ===========
+tt          280    0.793 ns     237 mV       1.52 ns
+ss_cold     280    0.530 ns     248 mV       2.36 ns
+ff_hot      280    0.869 ns     223 mV       1.20 ns
+sn_fp_hot   280    0.510 ns     160 mV       1.91 ns
+fn_sp_cold  280    0.685 ns     273 mV       2.05 ns
+=========== ====== ============ ============ ===========
+
+Inputs that arrive late in the low phase meet the reopening of the input
+latches and the restore of the data lines. With CLK high and low for 2.5 ns
+at ss_cold, inputs that changed 1.5 ns before the rise left 139 mV on the
+data lines, and 1.0 ns before the rise 64.7 mV in the first read after the
+writes, under the 90 mV floor, although every bit was read (the same bench
+with ``--late 1.0`` and ``--late 1.5``). The margin is not monotonic in the
+arrival time (0.5 ns before the rise gave 204.5 mV), so only the conditions
+run are stated.
+
+The flow script flow/run.py takes the controller through the stock OpenROAD
+flow on sky130hd with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) Liberty corners, a 5 % derate on early and late paths and a 0.05 ns
+hold margin. flow/eldcol_bist.sdc sets the interface above: commands due
+1.5 ns before the rise and held 1.25 ns after it, Q valid 4.0 ns after the
+rise (the specification's access limit) and held 1.0 ns, all against the
+clock tree's mean arrival. ``rst_n`` and ``checkerboard_only`` are bounded to
+one period with no hold check, because every register keeps its reset value
+until the two-flip-flop release has passed.
+
+Self-test bench
+~~~~~~~~~~~~~~~
+
+The bench (benches/bist/) runs the controller in Icarus against the
+behavioural view rtl/eldcol.sv, which has the macro's latency (Q unknown from
+1.20 ns after the rise, the word at 2.36 ns) and holds Q through writes and
+idle cycles. benches/bist/reference.py types out the expected commands from
+the March C- element list at run time, and every command is compared in both
+modes. The bench then injects memory faults through the view's storage, each
+in a run of its own:
+
+- stuck-at 0 and stuck-at 1 cells,
+- transition faults up and down,
+- coupling (set, inversion and state) between neighbours in one row across
+  the A[0] pair and between neighbouring rows,
+- two rows aliased,
+- reads of words 0, 13 and 31 that reach no cell.
+
+Every fault raises ``fail`` in March C-. In the checkerboard alone, the alias
+of rows 4 and 12 is missed, because both rows hold the same phase of the
+checkerboard. It is printed as a listed miss and not counted. A sweep that
+flips one bit of one read per run shows every read compared before ``done``.
+The reset test (benches/bist/reset.sv) starts from Icarus's unknown state
+with Q unknown and counts unknown output bits while reset is held and at
+every edge after it until ``done``.
+
+Co-simulation
+~~~~~~~~~~~~~
+
+benches/cosim.sp (written by benches/array_bench.py) runs the controller in
+Icarus through ngspice's d_cosim against the whole transistor macro at tt.
+The controller's pins are packed into one input and one output vector by
+benches/cosim.sv. Bridges take 10 ps from analog to logic and the d_cosim
+10 ps, and the outputs are driven with 20 ps edges into a kit buf_2 on every
+macro input, as in the array bench. The cells start in the inverse of the
+checkerboard. The clock is 1.5 ns high, as above, and the controller takes
+it from the clock source ahead of the macro's kit buffer, so it acts about
+70 ps before the macro's CLK pin moves (design failures, "Co-simulation
+stopped by a step back in time").
+
 Departures from the plan
 ------------------------
 

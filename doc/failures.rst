@@ -360,3 +360,67 @@ Reads of 0 lost through the delayed enable's wiring
    bench at ss_cold with each row's samples and ``at`` settings, signoff
    sim), and its offset sigma over 40 samples is 5.0 to 6.7 mV across the
    five corners (offset bench, signoff sim).
+
+Self-test controller
+--------------------
+
+Done raised before the last compare
+   The first controller raised ``done`` at the edge that took its last read,
+   one edge before that read's Q was compared, so a fault seen only in the
+   last read would have raised ``fail`` after ``done``. The self-test bench
+   found it as 191 of 192 reads compared before ``done`` in March C- and 31
+   of 32 in the checkerboard alone (bist bench, signoff sim). ``done`` now
+   waits until no read is left to compare.
+
+Commands and Q outside the 5 ns cycle in the flow
+   With the controller's commands launched at the falling edge of a 5 ns
+   clock with 2.5 ns high, and asked to settle within 0.5 ns of it, and with
+   Q compared combinationally at the rising edge with 4.0 ns of access
+   allowed, the flow's worst setup slack was -1.13 ns at the slow corner
+   (flow bench, signoff sim). The falling-edge flip-flop of sky130hd
+   (dfrtn_1) alone takes 0.92 ns from its clock at ss, -40 C and 1.60 V, and
+   the compare of Q needed 1.85 ns against the 1.0 ns left.
+
+   Q is now taken into a register at the rising edge after the read's own
+   and compared one edge later. For the commands, the macro was run with its
+   inputs changing later than the falling edge (copies of the clock bench
+   written with ``--late``, signoff sim). With 2.5 ns high, inputs that
+   changed 1.0 ns before the rise left 64.7 mV on the data lines at ss_cold
+   in the first read after the writes, against the 90 mV floor, and 1.5 ns
+   before the rise left 139 mV. Launching the commands at the rising edge
+   instead was tried and dropped. With the inputs changing 0.1 ns after the
+   rise, as the co-simulation's bridges would give, the macro took the next
+   command and read 161 of 280 bits at tt and ff_hot, because its input
+   latches close a few gate delays after CLK rises. The controller keeps the
+   falling-edge launch on a clock that is high for 1.5 ns of its 5 ns cycle,
+   within the macro's stated minimums, so that the commands have 2.0 ns to
+   settle and still arrive 1.5 ns before the rise. The macro passes the
+   clock bench at all five corners in that condition, and the flow's slack
+   is now positive at both corners.
+
+Clock waveform lost in the flow's global route step
+   With the 1.5 ns high time the flow's setup slack stayed at -0.90 ns,
+   because the stock global route step redefines the clock with its period
+   alone when it writes a reference period, and every later step timed a
+   falling edge at 2.5 ns (the waveform is missing from 5_1_grt.sdc onwards).
+   flow/post_grt.tcl reads the constraints again at the end of that step.
+
+Co-simulation stopped by a step back in time
+   In the first co-simulation the controller's status outputs (``done``,
+   ``fail`` and the count of reads compared) changed at the rising edge,
+   where the macro starts a read and ngspice rejects and retakes steps.
+   Icarus was then asked for a time behind its own, and ngspice reported
+   ``time reversal in Icarus Shim VPI`` 31 times, which voids the run
+   (co-simulation bench at tt, signoff sim). The bench's wrapper now passes
+   the status out at the falling edge, as the controller does its commands,
+   and that run was clean. With the controller's clock at 1.5 ns high the
+   error came back once, at a falling edge (184.16 ns), and the run ended
+   before the controller's last compare. The controller now takes its clock
+   from the clock source ahead of the macro's kit buffer, whose edge lies
+   between the source's own breakpoints about 70 ps before the macro
+   responds, and the stop time covers the compare of the registered Q. That
+   run was clean, with ``done`` high, ``fail`` low and 256 bits compared.
+   With any XSPICE device in the circuit ngspice also lowers ``trtol`` from
+   7 to 1 for the whole circuit. The bench sets ``xtrtol`` back to 7, the
+   value of every other bench, which took the first 40 ns from 94 to 59 s
+   of CPU.

@@ -5,7 +5,9 @@ from collections import defaultdict
 from pathlib import Path
 
 MARK = "* column_slice, extracted by Magic"
-SCHEMATIC_ONLY = {"headroom", "noise"}
+# benches that must not hold the slice: the amplifier alone on its schematic,
+# and the self-test controller's logic bench and flow, which hold no circuit
+WITHOUT_SLICE = {"headroom", "noise", "bist", "flow"}
 
 
 def sources(root):
@@ -28,7 +30,7 @@ def main(argv):
     print(f"{'bench':10} {'runs':>5} {'extracted slice':>16}")
     for bench, (runs, extracted) in sorted(found.items()):
         print(f"{bench:10} {runs:5d} {extracted:16d}")
-        wanted = 0 if bench in SCHEMATIC_ONLY else runs
+        wanted = 0 if bench in WITHOUT_SLICE else runs
         if extracted != wanted:
             print(f"{bench}: {extracted} of {runs} runs held the extracted slice, expected {wanted}", file=sys.stderr)
             status = 1

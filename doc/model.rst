@@ -1,0 +1,254 @@
+Read path model
+===============
+
+The read path model gives the data-line differential at sense enable for the
+two reads of the column bench and its spread from cell-current mismatch.
+Together with the sense offset and the amplifier's noise, these give the
+probability that a read fails at 1.6, 1.8 and 1.95 V. It is the Python package ``model`` (numpy and
+scipy). Its bench, ``model``, is one command bench that simulates the blocks
+that set the model's parameters and the column read that the model is compared
+with, at the same corner and through the same header and netlist, so both see
+the kit's models of that corner and the drawn slice's extraction.
+
+Bitline development
+-------------------
+
+A read is described by six nodes.
+
+================ ==============================================================
+Node             Meaning
+================ ==============================================================
+``bl_read``      bitline that the selected cell pulls down
+``dl_read``      data line joined to ``bl_read`` by the mux
+``bl_ref``       other bitline of the read column
+``dl_ref``       data line joined to ``bl_ref``
+``bl_other``     line of the other column of the mux pair that its own cell on
+                 the read row pulls down (that cell holds the opposite data)
+``bl_other_ref`` other line of that column
+================ ==============================================================
+
+With C the capacitance matrix of the six nodes, g the mux's on-conductance
+(1/R_mux) and every node at VDD when the wordline starts to rise,
+
+.. code-block:: text
+
+   C(v) dv/dt = i(t, v)
+
+   i_bl_read      = -I_cell(v_bl_read, v_wl) - g (v_bl_read - v_dl_read) + c_wl,read(v_wl) dv_wl/dt
+   i_dl_read      =  g (v_bl_read - v_dl_read)
+   i_bl_ref       = -15 I_leak(v_bl_ref) - g (v_bl_ref - v_dl_ref) + c_wl,ref(v_wl) dv_wl/dt
+   i_dl_ref       =  g (v_bl_ref - v_dl_ref)
+   i_bl_other     = -I_cell(v_bl_other, v_wl) + c_wl,read(v_wl) dv_wl/dt
+   i_bl_other_ref = -15 I_leak(v_bl_other_ref) + c_wl,ref(v_wl) dv_wl/dt
+
+is integrated (scipy's LSODA, 2 ps step ceiling) along the wordline's own
+waveform until ``sae`` crosses VDD/2. The differential is
+v(dl_ref) - v(dl_read), positive for a correct read of either value, and the
+figure is the smaller of the two reads, as in the column bench. The 15
+unselected cells of each column hold the opposite data of the cell read on it,
+so they leak from ``bl_ref`` and ``bl_other_ref``. c_wl is the coupling from
+the wordline into a bitline through the read row's access device.
+
+The data line sits behind the mux's resistance (3.0 to 4.8 kOhm) with a
+capacitance as large as the bitline's (14 to 15 fF against 13 to 16 fF), made
+up of the slice's wiring, the mux, the pair's gates and the write driver. The
+off-diagonal terms of C matter as much. In the column bench at tt the
+reference side falls by about 90 mV while the read side falls by 390 mV,
+through 2.7 fF between the two bitlines of the pair (wire, equalizer and
+extraction), 1.6 fF between the data lines and about 0.5 fF between each data
+line and the other column's lines, one of which its own cell pulls down by
+about 0.8 V. A first version of the
+model without the other column read 289 mV for the read of 1 at tt against
+253 mV on the transistors.
+
+Parameters
+----------
+
+Every parameter comes from a run of the bench at the corner being judged. The
+cells, capacitance and timing decks run at each of the three supplies, the
+other two through a copy of the header whose ``.param vdd`` line is changed.
+The offset and noise decks run at the corner's own supply.
+
+=================== =========== ===========================================================================
+Parameter           Deck        Block run
+=================== =========== ===========================================================================
+I_cell(V_BL, V_WL)  cells       DC sweep of a cell holding 0 (read of 0) and one holding 1 (read of 1),
+                                bitline from 0 to VDD + 0.1 V and wordline from 0 to VDD in 50 mV steps,
+                                the other bitline at VDD, interpolated by a bicubic spline
+I_leak(V_BL)        cells       a cell with its wordline low and its low node on the swept bitline
+c_wl                cells       ac from the wordline of a cell holding 0 into its bitlines (at VDD - 0.1 V
+                                and VDD), at 19 wordline levels
+C, g                capacitance ac at 1 MHz of both columns of 16 cells (wordlines low), the extracted slice,
+                                its bias, the idle write driver and the bitline wire loads and coupling of
+                                the macro's generator, every node of the read on its own source, with the
+                                falling nodes at VDD, VDD - 0.45 V and VDD - 0.9 V. C is the imaginary part
+                                of the admittance over omega and g the real part between bitline and data
+                                line
+v_wl(t), t_sae      timing      transient of the control path with the column bench's clock and address:
+                                clock buffers, 15 input latches, control, bias, 16 row decoders, the read
+                                row of 16 cells and the 8 slices on held bitlines, the write drivers and the
+                                periphery wire loads, 20 ps step ceiling
+offset mean         offset      bisection on the extracted slice as in the offset bench, 12 steps of a
+                                +-96 mV bracket
+offset sensitivity  offset      the same search, 7 steps of +-8 mV, with a 20 mV threshold shift on one
+                                PMOS latch device and then on one completion-pair device
+noise               noise       the noise bench's deck, its .noise estimate over the corner's own band
+=================== =========== ===========================================================================
+
+The entries of C between two nodes are taken at the mean level of the falling
+nodes among them, and g at the mean level of ``bl_read`` and ``dl_read``. The
+reference side stays within about 0.1 V of VDD and keeps the values measured
+there.
+
+Sigmas
+------
+
+Every sigma comes from the kit's own mismatch expression at the real sizes,
+read from the kit's files that the header includes. The kit draws each
+device's threshold shift from its ``delvto`` expression. For nfet_01v8 that is
+3.356 mV um over sqrt(W L) times the geometry factor, and for pfet_01v8
+5.856 mV um over sqrt(W L). The bench evaluates the expression with the unit
+Gaussian at one and the corner terms at zero.
+
+=================== ========== ===============
+Device              W / L (um) sigma(V_t) (mV)
+=================== ========== ===============
+cell access device  0.42 / 1   9.59
+cell pull-down      1 / 0.15   20.41
+pair finger         1.5 / 0.5  5.26
+PMOS latch          4 / 0.15   7.56
+completion pair     1 / 0.5    7.15
+=================== ========== ===============
+
+The cell's spread is found through the model itself. A threshold shift of the
+access device is a shift of its gate, so the model is integrated again with
+the wordline lowered by one sigma. The pull-down's gate is the cell's high
+node, which sits at the cell's supply, so the cells deck sweeps the same cell
+again with its supply 20 mV higher, and the model is integrated with the
+current weakened by one sigma of that slope. The two changes of the
+differential add in quadrature to sigma_cell.
+
+The offset sigma adds in quadrature the four pair fingers, each moving the
+offset by half its shift because it carries half of its side, and the two
+latch and two completion devices, each times the sensitivity that the offset
+deck measures. The sensitivities were 0.11 (latch) and 0.27 (completion) at
+tt, 0.003 and 0.15 at ss_cold, 0.18 and 0.32 at ff_hot, 0.12 and 0.24 at
+sn_fp_hot and 0.05 and 0.17 at fn_sp_cold.
+
+Failure probability
+-------------------
+
+The offset V_os is defined as in the offset bench, the input difference
+v(dl) - v(dlb) at which the decision changes. A read of 1 is correct when
+v(dl) - v(dlb) > V_os and a read of 0 when v(dl) - v(dlb) < V_os, so with dv
+the differential towards the stored value
+
+.. code-block:: text
+
+   read of 1:  margin = dv1 - V_os
+   read of 0:  margin = dv0 + V_os
+
+and a positive mean offset helps reads of 0 and hurts reads of 1. The
+differential varies from cell to cell (sigma_cell), the offset from amplifier
+to amplifier (mean and sigma_os) and each read adds the noise (the .noise
+estimate as an rms voltage), all Gaussian and independent. One read fails with
+probability Phi(-margin / sqrt(sigma_cell^2 + sigma_os^2 + sigma_noise^2)),
+and the bench prints the larger of the two reads. For the macro each of the 8
+amplifiers holds one offset for its 32 cells, each read once as 0 and once as
+1, and the bench integrates over that offset. Probabilities are printed as
+their base-10 logarithm. The offset and the noise are taken at the corner's
+own supply and used at all three.
+
+Model against transistors
+-------------------------
+
+Each corner was run with
+``signoff sim CONFIG model --corner CORNER --samples 0 -j 1``, where CONFIG
+includes signoff/eldcol.toml and adds the model bench with its cell list as
+in the macro's configuration. The transistor figure is the column bench's own
+deck, run inside the model bench, so it equals the column bench's
+``bl_diff_mv``.
+
+=========== ======== ============ ========= ============ ============ ============ ============
+Corner      Model    Transistors  Error (%) Read of 0,   Read of 0,   Read of 1,   Read of 1,
+            (mV)     (mV)                   model (mV)   trans. (mV)  model (mV)   trans. (mV)
+=========== ======== ============ ========= ============ ============ ============ ============
+tt          265.4    253.2        4.8       290.6        294.4        265.4        253.2
+ss_cold     265.2    269.4        1.6       287.9        306.2        265.2        269.4
+ff_hot      248.1    238.3        4.1       265.3        266.6        248.1        238.3
+sn_fp_hot   173.4    172.7        0.4       189.6        193.6        173.4        172.7
+fn_sp_cold  294.7    300.6        1.9       314.9        337.9        294.7        300.6
+=========== ======== ============ ========= ============ ============ ============ ============
+
+The error is the specification's figure, the smaller read of the model against
+the smaller read of the transistors at the corner's own supply. The column
+bench's 0.5 ns step ceiling leaves its own figure a few percent low. A copy of
+its deck with a 10 ps ceiling gave 295.7 and 263.7 mV at tt against 294.4 and
+253.2 mV.
+
+=========== ========== ========= ========= ========= ====================== ======================
+Corner      sigma_cell Offset    Offset    Noise     log10 P, one read      log10 P, macro
+            (mV)       mean (mV) sigma     (uV rms)  1.6 / 1.8 / 1.95 V     1.6 / 1.8 / 1.95 V
+                                 (mV)
+=========== ========== ========= ========= ========= ====================== ======================
+tt          4.65       3.12      6.02      1044      -199 / -255 / -304     -196 / -253 / -302
+ss_cold     5.11       2.09      5.46      1108      -265 / -332 / -391     -262 / -330 / -389
+ff_hot      3.95       4.24      6.44      1112      -143 / -186 / -224     -140 / -183 / -221
+sn_fp_hot   3.73       2.70      5.92      797       -129 / -176 / -212     -127 / -174 / -210
+fn_sp_cold  4.44       2.09      5.57      1680      -349 / -358 / -412     -347 / -356 / -410
+=========== ========== ========= ========= ========= ====================== ======================
+
+The failure probability leaves out the spread of the periphery, which moves
+the differential of a whole macro together (about 9 mV in the samples
+above, against margins of more than 150 mV). The model's differential at the
+three supplies was 240 / 265 / 286 mV at tt,
+265 / 289 / 308 mV at ss_cold, 202 / 228 / 248 mV at ff_hot, 173 / 201 /
+218 mV at sn_fp_hot and 295 / 325 / 348 mV at fn_sp_cold. The margin is more
+than 25 sigma everywhere, so the probabilities lie far beyond the range in
+which a Gaussian description of mismatch can be trusted. They say that
+mismatch of the kind that the kit models does not fail a read, not how often
+something else does.
+
+Mismatch runs
+-------------
+
+The offset sigma agrees with the offset bench's 40 mismatch samples (full
+signoff run, Sense amplifier error budget, Offset) within 9 %.
+
+=========== =============== ==================
+Corner      Model (mV)      40 samples (mV)
+=========== =============== ==================
+tt          6.02            6.05
+ss_cold     5.46            5.01
+ff_hot      6.44            6.71
+sn_fp_hot   5.92            5.92
+fn_sp_cold  5.57            5.22
+=========== =============== ==================
+
+The spread of the differential was checked on the column bench itself. Its
+first 20 mismatch samples at tt (``signoff sim CONFIG column --corner tt
+--samples 20 -j 1``) spread by 10.9 mV (read of 0) and 6.5 mV (read of 1).
+Six of those sample decks were run again with ngspice after
+``alter @...[delvto] = 0`` on every device of the 46 cells, which leaves the
+periphery's mismatch alone. The change from the full sample, the cells' own
+part, was 4.3 mV rms (read of 0) and 4.2 mV rms (read of 1), against
+sigma_cell of 4.95 and 4.65 mV. With the cells at zero the six samples still
+spread by 9.5 and 8.7 mV. That part comes from the mismatch of the periphery
+that times the wordline pulse and the sense enable, most of which every bit of
+a macro shares. The same six
+decks with the slice's 38 devices at zero moved by 1.5 mV at most.
+
+The column bench's read-failure rows lost no read in 100 samples at ss_cold,
+at 0 and 85 C, nor in 20 samples at fn_sp_cold at 1.95 V, 0 and 85 C (full
+signoff run, eldcol README, Results). This agrees with the model but rules out
+only probabilities of a few percent or more.
+
+Cost
+----
+
+A run of the bench used 46 to 52 s of user CPU and 4 to 7 s of system time
+on one thread at each corner (``/usr/bin/time`` around the runs above). At tt
+the decks took 1.5 s (cells), 3.4 s (capacitance) and 5.3 s (timing) at each
+of the three supplies, 6.7 s (column read), 5.5 s (offset searches) and 1.3 s
+(noise), each timed again alone with ngspice on one thread, and the model
+itself about 2 s.

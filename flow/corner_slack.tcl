@@ -1,0 +1,8 @@
+# worst slack at each corner, on the final parasitics
+set report [open $::env(REPORTS_DIR)/6_corner_slack.rpt w]
+puts $report "corner check slack_ns"
+foreach corner $::env(CORNERS) {
+  puts $report "$corner setup [format %.4f [sta::worst_slack -max -scene $corner]]"
+  puts $report "$corner hold [format %.4f [sta::worst_slack -min -scene $corner]]"
+}
+close $report

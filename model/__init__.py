@@ -1,0 +1,1 @@
+"""Read-path model of eldcol: bitline development, sense offset and noise."""

@@ -1,0 +1,184 @@
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.integrate import quad
+from scipy.stats import norm
+
+from model import bitline, failure, mismatch, parameters, spice
+
+CASES = Path(__file__).resolve().parent / "cases"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "sky130A/libs.tech/combined/continuous"
+
+
+def constant_read(current, c_bl, c_dl, r_mux, window, vdd=1.8):
+    """A read whose cell draws a constant current, with no coupling and no leakage."""
+    levels = np.linspace(0, vdd + 0.1, 9)
+    wordline_levels = np.linspace(0, vdd, 7)
+    cell = bitline.CellTable(levels, wordline_levels, np.full((7, 9), current))
+    leakage = bitline.Leakage(levels, np.zeros(9))
+    c = np.diag([c_bl, c_dl, c_bl, c_dl, c_bl, c_bl])
+    loads = bitline.Loads(np.array([vdd]), c[None], np.array([1 / r_mux]), 1 / r_mux)
+    time = np.linspace(0, 2 * window, 50)
+    zero = np.zeros(3)
+    wordline = bitline.Wordline(time, np.full(50, vdd), np.array([0, 1, 2.0]), zero, zero)
+    return bitline.Read(vdd, cell, leakage, loads, wordline, 0.0, window)
+
+
+def test_constant_current_through_the_mux():
+    current, c_bl, c_dl, r_mux, t = 20e-6, 15e-15, 10e-15, 5e3, 500e-12
+    read = constant_read(current, c_bl, c_dl, r_mux, t)
+    tau = r_mux * c_bl * c_dl / (c_bl + c_dl)
+    u = -(current / c_bl) * tau * (1 - math.exp(-t / tau))
+    expected_dl = (current * t + c_bl * u) / (c_bl + c_dl)
+    expected_bl = expected_dl - u
+    v = bitline.develop(read)
+    assert 1.8 - v[1] == pytest.approx(expected_dl, rel=1e-4)
+    assert 1.8 - v[0] == pytest.approx(expected_bl, rel=1e-4)
+    assert bitline.differential(read) == pytest.approx(expected_dl, rel=1e-4)
+    # the other column's line has no mux and discharges alone
+    assert 1.8 - v[4] == pytest.approx(current * t / c_bl, rel=1e-4)
+
+
+def test_data_line_lags_its_bitline():
+    read = constant_read(20e-6, 15e-15, 10e-15, 5e3, 500e-12)
+    v = bitline.develop(read)
+    one_node = 20e-6 * 500e-12 / 25e-15
+    assert v[0] < v[1]
+    assert bitline.differential(read) < one_node
+
+
+def test_known_gaussian_margin():
+    # margins of 60 and 40 mV over 10 mV: a positive offset helps a read of 0
+    log0, log1 = failure.log_read_failure(0.05, 0.05, 0.0, 0.0, 0.01, 0.01, 0.0)
+    assert math.exp(log0) == pytest.approx(norm.sf(6.0), rel=1e-9)
+    assert math.exp(log1) == pytest.approx(norm.sf(4.0), rel=1e-9)
+
+
+def test_spread_adds_in_quadrature():
+    log0, _ = failure.log_read_failure(0.05, 0.05, 0.003, 0.003, 0.0, 0.004, 0.0)
+    assert math.exp(log0) == pytest.approx(norm.sf(10.0), rel=1e-9)
+
+
+def test_macro_with_a_fixed_offset():
+    p0, p1 = norm.sf(3.5), norm.sf(2.5)
+    expected = 1 - ((1 - p0) * (1 - p1)) ** 256
+    log = failure.log_macro_failure(0.03, 0.03, 0.01, 0.01, 0.005, 0.0, 0.0)
+    assert math.exp(log) == pytest.approx(expected, rel=1e-9)
+
+
+def test_macro_over_the_offset_spread():
+    dv, sigma_cell, mean, sigma_offset = 0.04, 0.008, 0.002, 0.006
+
+    def amplifier_fails(offset):
+        p0 = norm.sf((dv + offset) / sigma_cell)
+        p1 = norm.sf((dv - offset) / sigma_cell)
+        return (1 - ((1 - p0) * (1 - p1)) ** 32) * norm.pdf(offset, mean, sigma_offset)
+
+    amplifier, _ = quad(amplifier_fails, mean - 12 * sigma_offset, mean + 12 * sigma_offset, points=[dv, -dv])
+    expected = 1 - (1 - amplifier) ** 8
+    log = failure.log_macro_failure(dv, dv, sigma_cell, sigma_cell, mean, sigma_offset, 0.0)
+    assert math.exp(log) == pytest.approx(expected, rel=1e-4)
+
+
+def test_tiny_probabilities_stay_finite():
+    log = failure.log_macro_failure(0.3, 0.3, 0.005, 0.005, 0.003, 0.006, 0.001)
+    assert math.isfinite(log) and failure.log10(log) < -100
+
+
+def test_column_figures():
+    text = (CASES / "model_column.log").read_text()
+    values = spice.figures(text, ["true_read0", "comp_read1", "bl_diff_mv"])
+    assert values["bl_diff_mv"] == pytest.approx(253.177)
+    assert values["comp_read1"] == pytest.approx(1.505717)
+
+
+def test_unparsed_simulator_line_raises():
+    text = (CASES / "model_column_garbled.log").read_text()
+    with pytest.raises(spice.SimulationError, match="unparsed"):
+        spice.figures(text, ["true_read1", "bl_diff_mv"])
+
+
+def test_missing_figure_raises():
+    text = (CASES / "model_column.log").read_text()
+    with pytest.raises(spice.SimulationError, match="no value for read_failures"):
+        spice.figures(text, ["bl_diff_mv", "read_failures"])
+
+
+def test_missing_table_raises():
+    with pytest.raises(spice.SimulationError, match="missing"):
+        spice.table(CASES / "model_no_such_table.txt", 4)
+
+
+def test_empty_table_raises():
+    with pytest.raises(spice.SimulationError, match="0 rows"):
+        spice.table(CASES / "model_cells_empty.txt", 4)
+
+
+def test_nan_in_sweep_raises():
+    with pytest.raises(spice.SimulationError, match="unparsed line"):
+        spice.table(CASES / "model_cells_nan.txt", 4)
+
+
+def test_cell_sweep_of_the_wrong_size_raises(tmp_path):
+    rows = "\n".join(" ".join(["0.1"] * 10) for _ in range(7))
+    (tmp_path / "cells.txt").write_text(rows + "\n")
+    with pytest.raises(spice.SimulationError, match="do not fill"):
+        parameters.cell_tables(tmp_path / "cells.txt", 1.8)
+
+
+def test_empty_or_nan_tables_raise():
+    with pytest.raises(bitline.ModelInputError):
+        bitline.Leakage(np.array([]), np.array([]))
+    with pytest.raises(bitline.ModelInputError):
+        bitline.CellTable(np.linspace(0, 1, 5), np.linspace(0, 1, 5), np.full((5, 5), np.nan))
+
+
+def test_empty_read_window_raises():
+    read = constant_read(20e-6, 15e-15, 10e-15, 5e3, 500e-12)
+    with pytest.raises(bitline.ModelInputError, match="empty"):
+        bitline.Read(read.vdd, read.cell, read.leakage, read.loads, read.wordline, 1e-10, 1e-10)
+
+
+def test_flat_wordline_raises():
+    with pytest.raises(bitline.ModelInputError, match="wordline time"):
+        bitline.Wordline(np.zeros(10), np.zeros(10), np.array([0, 1.0]), np.zeros(2), np.zeros(2))
+
+
+def test_header_with_two_supplies_raises():
+    text = (CASES / "model_header_two_supplies.spice").read_text()
+    with pytest.raises(spice.SimulationError, match="2 '.param vdd' lines"):
+        spice.header_at_supply(text, 1.95)
+
+
+def test_header_at_another_supply():
+    text = "* tt\n.temp 25\n.param vdd=1.8\n"
+    assert spice.header_at_supply(text, 1.95).splitlines()[-1] == ".param vdd=1.95"
+
+
+def test_kit_mismatch_at_the_real_sizes():
+    header = f".include {KIT}/models_global.spice\n.include {KIT}/models_fet.spice\n"
+    # nfet: area term times the geometry factor; pfet: area term alone
+    access = 3.356e-3 / math.sqrt(0.42 * 1.0) * (0.064 / 1.0 + 0.992) * (0.245 / 0.42 + 0.965) * (0.056 / 0.42 + 0.999)
+    assert mismatch.sigma_vt(header, "sky130_fd_pr__nfet_01v8", 0.42, 1.0) == pytest.approx(access, rel=1e-6)
+    latch = 5.856e-3 / math.sqrt(4 * 0.15)
+    assert mismatch.sigma_vt(header, "sky130_fd_pr__pfet_01v8", 4, 0.15) == pytest.approx(latch, rel=1e-6)
+
+
+def test_header_without_the_kit_raises():
+    with pytest.raises(spice.SimulationError, match="no models_global.spice"):
+        mismatch.sigma_vt(".include /nokit/models_fet.spice\n", "sky130_fd_pr__nfet_01v8", 1, 1)
+
+
+def test_devices_of_the_schematic_slice():
+    root = Path(__file__).resolve().parents[1]
+    text = "".join((root / f"spice/{name}.spice").read_text()
+                   for name in ("column_slice", "precharge", "column_mux", "sense_amp"))
+    devices = mismatch.devices(text, "column_slice", "xslice")
+    pair = mismatch.pick(devices, "nfet_01v8", ("dl", "dlb"), channel=("y", "yb"))
+    latch = mismatch.pick(devices, "pfet_01v8", ("y", "yb"), channel=("vdd",))
+    assert len(pair) == 4 and len(latch) == 2
+    assert latch[0].vector.startswith("m.xslice.xsa.")
