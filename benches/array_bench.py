@@ -154,8 +154,10 @@ def deck(title, cycles, preset, q_start, high=HIGH_NS, low=LOW_NS, watched=(), l
         f"{round(high - EDGE_NS, 6):g}n {round(period, 6):g}n)")
     add("xbclk clk_s 0 0 vio vio clk sky130_fd_sc_hd__buf_4")
     add("")
-    if late:
+    if late > 0:
         add(f"* inputs, changed {late:g} ns after the falling edge")
+    elif late < 0:
+        add(f"* inputs, changed {-late:g} ns before the falling edge")
     else:
         add("* inputs, changed at the falling edge")
     pins = {"ce": [1] * len(cycles), "we": [1 if c["op"] == "write" else 0 for c in cycles]}
@@ -189,7 +191,8 @@ def deck(title, cycles, preset, q_start, high=HIGH_NS, low=LOW_NS, watched=(), l
 # The controller releases its reset through two flops and spends one more edge
 # choosing its test, so its first command meets the fifth rising edge.
 COSIM_START_CYCLES = 4
-# the controller's clock, whose fall leaves its commands 3.5 ns to reach the macro
+# the controller's clock, 1.5 ns high, so that commands launched at its fall have
+# the rest of the cycle to reach the macro
 COSIM_HIGH_NS = 1.5
 COSIM_LOW_NS = 3.5
 COSIM_RESET_NS = 3.0
@@ -310,15 +313,14 @@ def main():
     parser.add_argument("--high", type=float, help="clock bench only, CLK high time in ns")
     parser.add_argument("--low", type=float, help="clock bench only, CLK low time in ns")
     parser.add_argument("--late", type=float, default=0.0,
-                        help="clock bench only, ns after the falling edge at which the inputs change")
+                        help="clock bench only, ns after the falling edge at which the inputs change, "
+                             "or before it if negative")
     parser.add_argument("--out", type=Path, help="folder for the clock bench alone")
     options = parser.parse_args()
 
     here = Path(__file__).parent
     high = CLOCK_HIGH_NS if options.high is None else options.high
     low = CLOCK_LOW_NS if options.low is None else options.low
-    if options.late < 0:
-        parser.error("--late counts from the falling edge and can't be negative")
     if options.out is None:
         if options.high is not None or options.low is not None or options.late:
             parser.error("--high, --low and --late need --out, the stated bench keeps its own times")

@@ -498,3 +498,19 @@ Bitcell access devices at L = 1.0
    0.42 / 1.0 um, which set the read current near the 25 uA target at
    sn_fp_hot (30 uA) and cut their threshold mismatch to about 9 mV, both from
    scratch decks of 200 mismatch samples.
+
+Self-test controller's clock and compare
+   The plan gives the controller a 5 ns clock and the compare of Q at the
+   rising edge one cycle after the read's own edge. Q is taken into a
+   register at that edge and compared one edge later, and the controller's
+   clock is high for 1.5 ns of its 5 ns, so that its falling-edge commands
+   and the compare both fit the slow Liberty corner (Self-test controller,
+   and the design failures).
+
+Read path model with six nodes
+   The plan's model has a bitline node and a data-line node joined by the
+   mux on each side. The model also carries both bitlines of the other
+   column of the mux pair, whose own cell on the read row pulls one of them
+   down and couples into the data lines, with the whole capacitance matrix
+   measured by ac runs. Without them the model read 14 % high for the read
+   of 1 at tt (Read path model).

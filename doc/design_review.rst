@@ -35,9 +35,12 @@ First review
    * - DR2
      - moderate
      - The self-test controller compares Q at the edge that starts the read.
-     - Compare one cycle after the read's own edge.
-     - bist_bench
-     - not yet built
+     - Q is taken into a register at the rising edge after the read's own
+       and compared one edge later. The behavioural view has the macro's
+       latency and holds Q.
+     - bist_bench (a compare at the read's own edge gave 2 failures in a
+       scratch copy), cosim_fail and cosim_bits_compared (co-simulation)
+     - met
    * - DR3
      - moderate
      - Word data of 0x55 and 0xAA gives column stripes, not a checkerboard.
@@ -52,7 +55,7 @@ First review
      - Reads in the order 0, 1, 3, 2, 4, ..., output latches preset, and a
        read with no Q transition fails.
      - array run, and the post script's tests with a record that has no
-       transition
+       transition; bist_bench, with no-access reads of words 0, 13 and 31
      - met
    * - DR5
      - serious
@@ -68,7 +71,7 @@ First review
      - The pair and the cell are sized from the kit's full expression and
        fixed-seed runs.
      - offset_sigma, read_failures
-     - met, 5.7 to 6.1 mV
+     - met, 5.0 to 6.7 mV over the five corners
    * - DR7
      - serious
      - At fast nfet, slow pfet and 0 C the pair has no headroom.
@@ -84,21 +87,22 @@ First review
      - sn_fp_hot is a locked corner, and the cell current and the write are
        sized there.
      - write_flip and bitline_differential at sn_fp_hot
-     - met, 0.49 ns and 358 mV
+     - met, 0.54 ns and 173 mV
    * - DR9
      - moderate
      - A wordline that falls after SAE swings the bitlines about 1 V.
      - The read wordline is a self-timed pulse that ends before ``sae`` rises.
      - the array run's bitline swing, and read_energy
-     - pending, read_energy is 3.72 pJ at tt
+     - pending, read_energy is 4.16 pJ at tt with the drawn slice
    * - DR10
      - moderate
      - A one-node bitline model reads high, and the resistor bias weakens the
        tail at ss_cold.
-     - The model is to have a bitline node and a DL node, and the tail bias is
-       sized at the slowest corner.
-     - model_agreement, read_access
-     - model not yet built
+     - The model has a bitline node and a DL node on each side, and both
+       lines of the other column of the pair, and the tail bias is sized at
+       the slowest corner.
+     - model_agreement (model bench), read_access
+     - met, 0.4 to 4.8 % at the five corners
 
 Second review
 -------------

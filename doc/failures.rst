@@ -361,6 +361,20 @@ Reads of 0 lost through the delayed enable's wiring
    sim), and its offset sigma over 40 samples is 5.0 to 6.7 mV across the
    five corners (offset bench, signoff sim).
 
+Read path model
+---------------
+
+Model 14 % high without the other column of the pair
+   The first model held the read column's two bitlines and two data lines
+   only. It gave 289 mV for the read of 1 at tt against 253 mV on the
+   transistors (model bench at tt, signoff sim). In the column bench the
+   reference side falls by about 90 mV, most of it through the coupling of
+   the data lines to the other column of the mux pair, whose own cell on the
+   read row pulls one of its lines down by about 0.8 V. The model now
+   carries both lines of that column and the whole capacitance matrix from
+   ac runs, and agrees within 0.4 to 4.8 % at the five corners (Read path
+   model).
+
 Self-test controller
 --------------------
 

@@ -2,9 +2,10 @@ Read path model
 ===============
 
 The read path model gives the data-line differential at sense enable for the
-two reads of the column bench and its spread from cell-current mismatch.
-Together with the sense offset and the amplifier's noise, these give the
-probability that a read fails at 1.6, 1.8 and 1.95 V. It is the Python package ``model`` (numpy and
+two reads of the column bench and its spread from cell-current mismatch and
+from the mismatch of the periphery that times the wordline and the sense
+enable. Together with the sense offset and the amplifier's noise, these give
+the probability that a read fails at 1.6, 1.8 and 1.95 V. It is the Python package ``model`` (numpy and
 scipy). Its bench, ``model``, is one command bench that simulates the blocks
 that set the model's parameters and the column read that the model is compared
 with, at the same corner and through the same header and netlist, so both see
@@ -88,6 +89,9 @@ v_wl(t), t_sae      timing      transient of the control path with the column be
                                 clock buffers, 15 input latches, control, bias, 16 row decoders, the read
                                 row of 16 cells and the 8 slices on held bitlines, the write drivers and the
                                 periphery wire loads, 20 ps step ceiling
+timing samples      timing      the same transient at the corner's own supply, 10 times with the kit's
+                                mismatch on (seeds 1 to 10) and the read row, slices, write drivers and
+                                bias held at their nominal thresholds
 offset mean         offset      bisection on the extracted slice as in the offset bench, 12 steps of a
                                 +-96 mV bracket
 offset sensitivity  offset      the same search, 7 steps of +-8 mV, with a 20 mV threshold shift on one
@@ -128,6 +132,34 @@ again with its supply 20 mV higher, and the model is integrated with the
 current weakened by one sigma of that slope. The two changes of the
 differential add in quadrature to sigma_cell.
 
+The spread from the periphery's timing is found by sampling. The bench writes
+10 copies of the header into its run folder with ``MC_MM_SWITCH`` at 1 and
+seeds 1 to 10, and runs the timing deck through each at the corner's own
+supply. Only the control path may draw mismatch there, so the deck sets the
+threshold shift (``delvto``) of every device of the 16 read-row cells, the 8
+slices, the 8 write drivers and the bias back to the value that the nominal
+timing run prints, and reads it back after the change. The model is integrated
+along each sample's own wordline and ``sae`` with the nominal cell and
+capacitance parameters, and sigma_timing is the standard deviation of each
+read's differential over the 10 samples. Ten samples keep the bench near two
+minutes of CPU time. They leave sigma_timing uncertain by about 24 % (one
+standard error), and its 90 % interval runs from 0.73 to 1.65 times the
+figure.
+
+The first three samples at ss_cold were also run without holding the loads.
+The sense enable moved by 0.4 ps at most and the differential by 0.05 mV at
+most, so the loads' own mismatch is negligible. Two of them were run again
+with a 5 ps step ceiling, and their differentials moved by 0.1 mV at most
+against the nominal run at that ceiling. The two reads move together
+(correlation 0.976 at fn_sp_cold and 0.9998 or more at the other corners),
+because one wordline driver and one sense-enable path time both.
+
+sigma_dv, the total spread of the differential, adds sigma_cell and
+sigma_timing in quadrature. The bench prints sigma_timing and sigma_dv of the
+smaller read at the corner's own supply, and writes both reads' figures and
+every sample's differential and window to ``model_figures.txt`` in its run
+folder.
+
 The offset sigma adds in quadrature the four pair fingers, each moving the
 offset by half its shift because it carries half of its side, and the two
 latch and two completion devices, each times the sensitivity that the offset
@@ -149,23 +181,37 @@ the differential towards the stored value
    read of 0:  margin = dv0 + V_os
 
 and a positive mean offset helps reads of 0 and hurts reads of 1. The
-differential varies from cell to cell (sigma_cell), the offset from amplifier
-to amplifier (mean and sigma_os) and each read adds the noise (the .noise
-estimate as an rms voltage), all Gaussian and independent. One read fails with
-probability Phi(-margin / sqrt(sigma_cell^2 + sigma_os^2 + sigma_noise^2)),
+differential varies from cell to cell (sigma_cell) and from macro to macro
+(sigma_timing), the offset from amplifier to amplifier (mean and sigma_os) and
+each read adds the noise (the .noise estimate as an rms voltage), all Gaussian
+and independent. One read fails with probability
+
+.. code-block:: text
+
+   Phi(-margin / sqrt(sigma_cell^2 + sigma_timing^2 + sigma_os^2 + sigma_noise^2))
+
 and the bench prints the larger of the two reads. For the macro each of the 8
 amplifiers holds one offset for its 32 cells, each read once as 0 and once as
-1, and the bench integrates over that offset. Probabilities are printed as
-their base-10 logarithm. The offset and the noise are taken at the corner's
-own supply and used at all three.
+1, and the bench integrates over that offset. The periphery's timing is shared
+by every bit of a macro, so it enters the macro's probability as one unit
+Gaussian z that shifts the differential of each read by its own sigma_timing
+times z. The bench integrates over z outside the offset integral, on a grid
+that reaches from the point where the timing alone would close the wider
+margin up to 12 sigma. Treating both reads as fully correlated follows the
+samples above. Far in the tail, where every corner lies, the macro figure is
+about 256 times the per-read figure and equals what an independent timing
+term would give. The shared term matters where failures are common. With
+margins of about 60 mV at ss_cold's sigmas it would make a macro failure five
+times less likely than an independent term.
+Probabilities are printed as their base-10 logarithm. The offset, the noise
+and sigma_timing are taken at the corner's own supply and used at all three.
 
 Model against transistors
 -------------------------
 
 Each corner was run with
-``signoff sim CONFIG model --corner CORNER --samples 0 -j 1``, where CONFIG
-includes signoff/eldcol.toml and adds the model bench with its cell list as
-in the macro's configuration. The transistor figure is the column bench's own
+``signoff sim signoff/eldcol.toml model --corner CORNER --samples 0 -j 1``.
+The transistor figure is the column bench's own
 deck, run inside the model bench, so it equals the column bench's
 ``bl_diff_mv``.
 
@@ -186,25 +232,37 @@ bench's 0.5 ns step ceiling leaves its own figure a few percent low. A copy of
 its deck with a 10 ps ceiling gave 295.7 and 263.7 mV at tt against 294.4 and
 253.2 mV.
 
-=========== ========== ========= ========= ========= ====================== ======================
-Corner      sigma_cell Offset    Offset    Noise     log10 P, one read      log10 P, macro
-            (mV)       mean (mV) sigma     (uV rms)  1.6 / 1.8 / 1.95 V     1.6 / 1.8 / 1.95 V
-                                 (mV)
-=========== ========== ========= ========= ========= ====================== ======================
-tt          4.65       3.12      6.02      1044      -199 / -255 / -304     -196 / -253 / -302
-ss_cold     5.11       2.09      5.46      1108      -265 / -332 / -391     -262 / -330 / -389
-ff_hot      3.95       4.24      6.44      1112      -143 / -186 / -224     -140 / -183 / -221
-sn_fp_hot   3.73       2.70      5.92      797       -129 / -176 / -212     -127 / -174 / -210
-fn_sp_cold  4.44       2.09      5.57      1680      -349 / -358 / -412     -347 / -356 / -410
-=========== ========== ========= ========= ========= ====================== ======================
+=========== ========== ============ ========== ========= ========= =========
+Corner      sigma_cell sigma_timing sigma_dv   Offset    Offset    Noise
+            (mV)       (mV)         (mV)       mean (mV) sigma     (uV rms)
+                                                         (mV)
+=========== ========== ============ ========== ========= ========= =========
+tt          4.65       8.32         9.53       3.12      6.02      1044
+ss_cold     5.11       11.10        12.22      2.09      5.46      1108
+ff_hot      3.95       5.78         7.00       4.24      6.44      1112
+sn_fp_hot   3.73       5.23         6.43       2.70      5.92      797
+fn_sp_cold  4.44       10.59        11.49      2.09      5.57      1680
+=========== ========== ============ ========== ========= ========= =========
 
-The failure probability leaves out the spread of the periphery, which moves
-the differential of a whole macro together (about 9 mV in the samples
-above, against margins of more than 150 mV). The model's differential at the
-three supplies was 240 / 265 / 286 mV at tt,
+The sigmas are those of the smaller read at the corner's own supply. The read
+of 0 had sigma_timing of 8.89, 11.39, 5.83, 5.55 and 15.39 mV in the same
+order.
+
+=========== ====================== ======================
+Corner      log10 P, one read      log10 P, macro
+            1.6 / 1.8 / 1.95 V     1.6 / 1.8 / 1.95 V
+=========== ====================== ======================
+tt          -95 / -118 / -139      -92 / -116 / -137
+ss_cold     -85 / -103 / -118      -83 / -100 / -115
+ff_hot      -92 / -119 / -143      -90 / -117 / -140
+sn_fp_hot   -84 / -114 / -136      -81 / -111 / -133
+fn_sp_cold  -75 / -92 / -107       -73 / -90 / -105
+=========== ====================== ======================
+
+The model's differential at the three supplies was 240 / 265 / 286 mV at tt,
 265 / 289 / 308 mV at ss_cold, 202 / 228 / 248 mV at ff_hot, 173 / 201 /
 218 mV at sn_fp_hot and 295 / 325 / 348 mV at fn_sp_cold. The margin is more
-than 25 sigma everywhere, so the probabilities lie far beyond the range in
+than 18 sigma everywhere, so the probabilities lie far beyond the range in
 which a Gaussian description of mismatch can be trusted. They say that
 mismatch of the kind that the kit models does not fail a read, not how often
 something else does.
@@ -236,7 +294,23 @@ sigma_cell of 4.95 and 4.65 mV. With the cells at zero the six samples still
 spread by 9.5 and 8.7 mV. That part comes from the mismatch of the periphery
 that times the wordline pulse and the sense enable, most of which every bit of
 a macro shares. The same six
-decks with the slice's 38 devices at zero moved by 1.5 mV at most.
+decks with the slice's 38 devices at zero moved by 1.5 mV at most. The
+model's sigma_timing at tt, 8.9 mV (read of 0) and 8.3 mV (read of 1), agrees
+with the spread that those six samples kept with the cells at zero.
+
+The column bench's read-failure row at ss_cold (100 samples, full signoff
+run) spread by 13.7 mV, with a mean of 269.6 mV and a least value of
+239.6 mV. Against it the model's sigma_dv at ss_cold is 12.2 mV (5.1 mV from
+the cells and 11.1 mV from the timing), 11 % lower. The difference lies well
+inside the uncertainty of 10 timing samples, whose 90 % interval for sigma_dv
+is 9.6 to 19.0 mV, and the 100 samples' own 90 % interval is 12.3 to
+15.5 mV. The column bench also draws the mismatch of the other cells of both
+columns and of the slice, which the model leaves out. The row's 100 samples at
+ss_cold and 85 C spread by 7.7 mV. The model has no slow corner at 85 C, but
+its hot corners give sigma_dv of 6.4 to 7.0 mV against 9.5 to 12.2 mV at tt
+and the cold corners, in the same direction. The 20 samples at fn_sp_cold and
+1.95 V spread by 11.2 mV (0 C) and 8.4 mV (85 C). The model samples the
+timing at fn_sp_cold's own supply of 1.6 V only, where sigma_dv is 11.5 mV.
 
 The column bench's read-failure rows lost no read in 100 samples at ss_cold,
 at 0 and 85 C, nor in 20 samples at fn_sp_cold at 1.95 V, 0 and 85 C (full
@@ -246,9 +320,11 @@ only probabilities of a few percent or more.
 Cost
 ----
 
-A run of the bench used 46 to 52 s of user CPU and 4 to 7 s of system time
-on one thread at each corner (``/usr/bin/time`` around the runs above). At tt
-the decks took 1.5 s (cells), 3.4 s (capacitance) and 5.3 s (timing) at each
-of the three supplies, 6.7 s (column read), 5.5 s (offset searches) and 1.3 s
-(noise), each timed again alone with ngspice on one thread, and the model
-itself about 2 s.
+A run of the bench used 104 to 111 s of user CPU and 9 s of system time on
+one thread at each corner (``/usr/bin/time`` around the runs of the tables
+above, two corners at a time), against 59 s and 5 s before the timing samples
+were added. At tt the decks took 1.5 s (cells), 3.4 s (capacitance) and 5.3 s
+(timing) at each of the three supplies, 6.7 s (column read), 5.5 s (offset
+searches) and 1.3 s (noise), each timed again alone with ngspice on one
+thread. The 10 timing samples take about 6 s each with their two
+integrations of the model, and the rest of the model about 3 s.

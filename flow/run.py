@@ -179,7 +179,7 @@ def run_flow(folder, config):
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = usage.ru_utime + usage.ru_stime
 
-    print(f"flow took {wall:.0f} s wall and {cpu:.0f} s CPU, log in {log}", file=sys.stderr)
+    print(f"cpu time: {cpu:.1f} s, flow on {wall:.0f} s of wall time, log in {log}", file=sys.stderr)
     if result.returncode != 0:
         raise FlowError(f"the flow stopped with exit code {result.returncode}, see {log}")
 

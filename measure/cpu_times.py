@@ -1,4 +1,5 @@
-"""Prints the ngspice analysis CPU time of every run that signoff left in a build folder."""
+"""Prints the CPU time of every run that signoff left in a build folder: ngspice's
+analysis time for a deck, and the whole CPU time that a command bench reports."""
 
 import re
 import sys
@@ -6,6 +7,7 @@ from collections import defaultdict
 from pathlib import Path
 
 PATTERN = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+COMMAND = re.compile(r"^cpu time: ([0-9.]+) s", re.MULTILINE)
 
 
 def analysis_seconds(log):
@@ -13,12 +15,19 @@ def analysis_seconds(log):
     return sum(float(value) for value in found) if found else None
 
 
+def command_seconds(log):
+    found = COMMAND.findall(log.read_text(errors="replace"))
+    return float(found[-1]) if found else None
+
+
 def collect(root):
     times = defaultdict(list)
     missing = defaultdict(int)
-    for log in sorted(Path(root).glob("*/spec/*/*/run.log")):
+    logs = [(log, analysis_seconds) for log in Path(root).glob("*/spec/*/*/run.log")]
+    logs += [(log, command_seconds) for log in Path(root).glob("*/spec/*/*/command.log")]
+    for log, reader in sorted(logs):
         bench = f"{log.parts[-5]} {log.parts[-3]}"
-        seconds = analysis_seconds(log)
+        seconds = reader(log)
         if seconds is None:
             missing[bench] += 1
         else:

@@ -1,6 +1,7 @@
 """The model bench, run by signoff at each corner as a command bench."""
 
 import math
+import resource
 import os
 import sys
 from pathlib import Path
@@ -10,6 +11,8 @@ import numpy as np
 from . import bitline, decks, failure, mismatch, parameters, spice
 
 SUPPLIES = (1.6, 1.8, 1.95)
+# periphery mismatch samples of the timing deck, seeds 1 to TIMING_SAMPLES
+TIMING_SAMPLES = 10
 
 
 def supply_label(vdd):
@@ -62,12 +65,18 @@ def amplifier_devices(netlist_text):
     return pair, latch, completion
 
 
-def supply_runs(folder, header, netlist, vdd, cell_sigma):
-    """Model differentials and their cell-current sigmas at one supply."""
+def timing_load_devices(netlist_text):
+    """ngspice names of every kit device in the blocks that load the timing deck's control path."""
+    return [device.vector for cell, top in decks.timing_loads()
+            for device in mismatch.devices(netlist_text, cell, top)]
+
+
+def supply_runs(folder, header, netlist, vdd, cell_sigma, probe=()):
+    """Model differentials and their cell-current sigmas at one supply, and the timing run's log."""
     tag = supply_label(vdd)
     cells_log = spice.run(decks.cells(header, netlist, vdd, tag), f"cells_{tag}", folder)
     capacitance_log = spice.run(decks.capacitance(header, netlist, vdd), f"capacitance_{tag}", folder)
-    timing_log = spice.run(decks.timing(header, netlist, vdd, tag), f"timing_{tag}", folder)
+    timing_log = spice.run(decks.timing(header, netlist, vdd, tag, probe=probe), f"timing_{tag}", folder)
     reads = parameters.reads(folder, vdd, tag, cells_log, capacitance_log, timing_log)
     out = {}
     for name, entry in reads.items():
@@ -87,7 +96,48 @@ def supply_runs(folder, header, netlist, vdd, cell_sigma):
         pull_down = bitline.differential(read, cell_current=weaker)
         out[name] = {"dv": nominal, "sigma": math.hypot(access - nominal, pull_down - nominal),
                      "read": read}
-    return out
+    return out, timing_log
+
+
+def sample_sigma(values, source):
+    """Standard deviation of mismatch samples. Samples that cannot differ void the run."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise spice.SimulationError(f"{source}: {values.size} samples, at least 2 needed")
+    if not np.all(np.isfinite(values)):
+        raise spice.SimulationError(f"{source}: samples that are not finite")
+    if np.ptp(values) == 0:
+        raise spice.SimulationError(f"{source}: every sample is the same, so no mismatch was drawn")
+    return float(np.std(values, ddof=1))
+
+
+def timing_runs(folder, header_text, netlist, vdd, reads, thresholds):
+    """Differentials of the nominal reads along the wordline and sae of each timing sample.
+
+    Each sample draws the kit's mismatch with its own seed, and the blocks that load
+    the control path are set back to their nominal thresholds, so the periphery alone
+    moves the timing.
+    """
+    devices = list(thresholds)
+    out = {name: [] for name in reads}
+    timing = []
+    for seed in range(1, TIMING_SAMPLES + 1):
+        tag = f"{supply_label(vdd)}_sample_{seed}"
+        header = folder / f"header_sample_{seed}.spice"
+        header.write_text(spice.header_with_mismatch(header_text, seed))
+        deck = decks.timing(header, netlist, vdd, tag, probe=devices, thresholds=thresholds)
+        log = spice.run(deck, f"timing_{tag}", folder)
+        held = parameters.thresholds(log, devices)
+        moved = [device for device in devices if not math.isclose(held[device], thresholds[device],
+                                                                    rel_tol=1e-6, abs_tol=1e-9)]
+        if moved:
+            raise spice.SimulationError(f"timing sample {seed}: {len(moved)} load devices kept their mismatch, "
+                                        f"first {moved[0]}")
+        sample = parameters.retimed(reads, folder / f"wordline_{tag}.txt", log)
+        for name, read in sample.items():
+            out[name].append(bitline.differential(read))
+        timing.append({name: (read.t_start, read.t_sae) for name, read in sample.items()})
+    return {name: np.array(values) for name, values in out.items()}, timing
 
 
 def offset_runs(folder, header, netlist, vdd, header_text, netlist_text):
@@ -123,16 +173,25 @@ def main():
     netlist_text = netlist.read_text()
     sigmas = cell_sigmas(header_text, netlist_text)
 
+    load_devices = timing_load_devices(netlist_text)
     supplies = sorted(set(SUPPLIES) | {corner_vdd})
     results = {}
     for vdd in supplies:
         if math.isclose(vdd, corner_vdd):
-            supply_header = header
+            results[vdd], timing_log = supply_runs(folder, header, netlist, vdd, sigmas, probe=load_devices)
+            nominal_thresholds = parameters.thresholds(timing_log, load_devices)
         else:
             # a second .param line does not override the first in ngspice
             supply_header = folder / f"header_{supply_label(vdd)}.spice"
             supply_header.write_text(spice.header_at_supply(header_text, vdd))
-        results[vdd] = supply_runs(folder, supply_header, netlist, vdd, sigmas)
+            results[vdd], _ = supply_runs(folder, supply_header, netlist, vdd, sigmas)
+
+    # periphery timing, at the corner's own supply and used at all three
+    own = results[corner_vdd]
+    timing_dv, timing_windows = timing_runs(folder, header_text, netlist, corner_vdd,
+                                            {name: entry["read"] for name, entry in own.items()},
+                                            nominal_thresholds)
+    sigma_timing = {name: sample_sigma(values, f"timing samples of {name}") for name, values in timing_dv.items()}
 
     # transistor reference
     log = spice.run(decks.column(header, netlist), "column", folder)
@@ -144,9 +203,9 @@ def main():
     log = spice.run(decks.noise(header, netlist), "noise", folder)
     noise = 1e-6 * spice.figures(log, ["vn_uv_rms"], "noise run")["vn_uv_rms"]
 
-    own = results[corner_vdd]
     model_mv = {name: 1e3 * own[name]["dv"] for name in own}
     model_min = min(model_mv.values())
+    smaller = min(own, key=lambda name: own[name]["dv"])
     transistor_min = column["bl_diff_mv"]
     # a read that fails in the column bench leaves a negative reference, which still
     # compares, but a zero one does not
@@ -161,7 +220,9 @@ def main():
         "read1_model_mv": model_mv["read1"],
         "read0_transistor_mv": transistors["read0"],
         "read1_transistor_mv": transistors["read1"],
-        "sigma_cell_mv": 1e3 * min(own.values(), key=lambda r: r["dv"])["sigma"],
+        "sigma_cell_mv": 1e3 * own[smaller]["sigma"],
+        "sigma_timing_mv": 1e3 * sigma_timing[smaller],
+        "sigma_dv_mv": 1e3 * math.hypot(own[smaller]["sigma"], sigma_timing[smaller]),
         "offset_mean_mv": 1e3 * offset_mean,
         "offset_sigma_mv": 1e3 * offset_sigma,
         "noise_uv_rms": 1e6 * noise,
@@ -170,7 +231,7 @@ def main():
         runs = results[vdd]
         label = supply_label(vdd)
         args = (runs["read0"]["dv"], runs["read1"]["dv"], runs["read0"]["sigma"], runs["read1"]["sigma"],
-                offset_mean, offset_sigma, noise)
+                offset_mean, offset_sigma, noise, sigma_timing["read0"], sigma_timing["read1"])
         per_read = max(failure.log_read_failure(*args))
         figures[f"bl_diff_model_mv_{label}"] = 1e3 * min(r["dv"] for r in runs.values())
         figures[f"sigma_cell_mv_{label}"] = 1e3 * min(runs.values(), key=lambda r: r["dv"])["sigma"]
@@ -180,6 +241,12 @@ def main():
     summary = [f"{name} {value:.6g}" for name, value in figures.items()]
     summary += [f"sigma_vt_{read}_{name}_mv {1e3 * value:.6g}" for read in sigmas for name, value in sigmas[read].items()]
     summary += [f"offset_sensitivity_{name} {value:.6g}" for name, value in sensitivities.items()]
+    summary += [f"sigma_timing_{name}_mv {1e3 * value:.6g}" for name, value in sigma_timing.items()]
+    summary.append(f"timing_read_correlation {np.corrcoef(timing_dv['read0'], timing_dv['read1'])[0, 1]:.4g}")
+    for k, window in enumerate(timing_windows):
+        summary.append(f"timing_sample_{k + 1} " + " ".join(
+            f"{name}_mv {1e3 * timing_dv[name][k]:.6g} {name}_t_start_ns {1e9 * window[name][0]:.6g} "
+            f"{name}_t_sae_ns {1e9 * window[name][1]:.6g}" for name in timing_dv))
     for vdd in supplies:
         for name, entry in results[vdd].items():
             read = entry["read"]
@@ -193,6 +260,9 @@ def main():
         if not math.isfinite(value):
             raise spice.SimulationError(f"{name} is not finite")
         print(f"{name} = {value:.6g}")
+
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu time: {sum(u.ru_utime + u.ru_stime for u in used):.1f} s, model and simulations", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -214,11 +214,23 @@ def _read_nodes(read):
     }
 
 
-def timing(header, netlist, vdd, tag):
+def timing_loads():
+    """Blocks of the timing deck that load the control path, as (cell, instance)."""
+    bits = macro_generator().BITS
+    out = [("bitcell", f"xr{READ_ROW}_c{column}") for column in range(COLUMNS)]
+    out += [("column_slice", f"xslice{bit}") for bit in range(bits)]
+    out += [("write_driver", f"xwd{bit}") for bit in range(bits)]
+    out.append(("sa_bias", "xbias"))
+    return out
+
+
+def timing(header, netlist, vdd, tag, probe=(), thresholds=None):
     """Wordline and sae of the column bench's two reads, from the control path and its loads.
 
     The read row's cells load the wordline, and the eight slices load pcb, sae and
-    the column select. Their bitlines are held, so no column is read here.
+    the column select. Their bitlines are held, so no column is read here. Each
+    device in thresholds gets that threshold shift (delvto) before the run, and
+    then the shift of each device in probe is printed as delvto_K.
     """
     macro = macro_generator()
     bits = macro.BITS
@@ -250,6 +262,11 @@ def timing(header, netlist, vdd, tag):
     add(".save v(vdd) v(wl) v(sae)")
     add(f".tran 10p {TIMING_STOP:g} 0 {TIMING_STEP:g}")
     add(".control")
+    for device, value in (thresholds or {}).items():
+        add(f"alter @{device}[delvto] = {value:.10g}")
+    for k, device in enumerate(probe):
+        add(f"let delvto_{k} = @{device}[delvto]")
+        add(f'echo "delvto_{k} = $&delvto_{k}"')
     add("run")
     add("let vh = 0.5*v(vdd)[0]")
     add("meas tran t_sae_read0 when v(sae)=vh rise=1")

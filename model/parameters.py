@@ -1,5 +1,6 @@
 """The model's parameters from what the block runs wrote."""
 
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -82,6 +83,19 @@ def timing(path, log):
     return data[:, 0], data[:, 1], values
 
 
+def windows(time, wordline, sae_times, vdd):
+    """Start and sae time of each read, the start being the last point before the wordline rises."""
+    out = {}
+    for read, spec in decks.READS.items():
+        t_sae = sae_times[f"t_sae_{read}"]
+        window = (time >= spec["edge"]) & (time <= t_sae)
+        rising = np.nonzero(window & (wordline > 0.01 * vdd))[0]
+        if rising.size == 0:
+            raise SimulationError(f"timing run: the wordline of {read} never rose before sae")
+        out[read] = (time[max(rising[0] - 1, 0)], t_sae)
+    return out
+
+
 def reads(folder, vdd, tag, cells_log, capacitance_log, timing_log):
     """One Read for each of the column bench's reads at this supply."""
     folder = Path(folder)
@@ -91,13 +105,7 @@ def reads(folder, vdd, tag, cells_log, capacitance_log, timing_log):
     node_loads = loads(capacitance_log, vdd)
     time, wordline, sae_times = timing(folder / f"wordline_{tag}.txt", timing_log)
     out = {}
-    for read, spec in decks.READS.items():
-        t_sae = sae_times[f"t_sae_{read}"]
-        window = (time >= spec["edge"]) & (time <= t_sae)
-        rising = np.nonzero(window & (wordline > 0.01 * vdd))[0]
-        if rising.size == 0:
-            raise SimulationError(f"timing run: the wordline of {read} never rose before sae")
-        t_start = time[max(rising[0] - 1, 0)]
+    for read, (t_start, t_sae) in windows(time, wordline, sae_times, vdd).items():
         out[read] = {
             "read": Read(vdd, tables[read]["cell"], tables[read]["leak"], node_loads[read],
                          Wordline(time, wordline, coupling_level, coupling_read, coupling_ref),
@@ -105,3 +113,24 @@ def reads(folder, vdd, tag, cells_log, capacitance_log, timing_log):
             "raised": raised[read]["cell"],
         }
     return out
+
+
+def retimed(reads, path, log):
+    """The reads with the wordline and sae of another timing run, every other parameter kept."""
+    time, wordline, sae_times = timing(path, log)
+    out = {}
+    vdd = {read.vdd for read in reads.values()}
+    if len(vdd) != 1:
+        raise SimulationError("retimed reads are not at one supply")
+    for name, (t_start, t_sae) in windows(time, wordline, sae_times, vdd.pop()).items():
+        read = reads[name]
+        old = read.wordline
+        wave = Wordline(time, wordline, old.coupling_level, old.coupling_read, old.coupling_ref)
+        out[name] = replace(read, wordline=wave, t_start=t_start, t_sae=t_sae)
+    return out
+
+
+def thresholds(log, devices):
+    """Threshold shifts that a timing run printed for devices, by device."""
+    values = figures(log, [f"delvto_{k}" for k in range(len(devices))], "timing run")
+    return {device: values[f"delvto_{k}"] for k, device in enumerate(devices)}

@@ -10,6 +10,8 @@ import numpy as np
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*(\S.*?)\s*$")
 SUPPLY = re.compile(r"^\.param\s+vdd\s*=\s*\S+\s*$", re.IGNORECASE)
+MISMATCH = re.compile(r"^\.param\s+mc_mm_switch\s*=\s*\S+\s*$", re.IGNORECASE)
+SEED = re.compile(r"^\.option\s+seed\s*=\s*\S+\s*$", re.IGNORECASE)
 
 # lines of an ngspice log that void a run
 FAILURES = re.compile(r"^\s*(error|fatal)|\berror:|doAnalyses:|simulation\(s\) aborted|"
@@ -20,13 +22,27 @@ class SimulationError(RuntimeError):
     pass
 
 
+def _replaced(lines, pattern, label, line):
+    found = [n for n, text in enumerate(lines) if pattern.match(text)]
+    if len(found) != 1:
+        raise SimulationError(f"header has {len(found)} '{label}' lines, expected one")
+    lines[found[0]] = line
+
+
 def header_at_supply(text, vdd):
     """The header with its one .param vdd line set to vdd."""
     lines = text.splitlines()
-    found = [n for n, line in enumerate(lines) if SUPPLY.match(line)]
-    if len(found) != 1:
-        raise SimulationError(f"header has {len(found)} '.param vdd' lines, expected one")
-    lines[found[0]] = f".param vdd={vdd:g}"
+    _replaced(lines, SUPPLY, ".param vdd", f".param vdd={vdd:g}")
+    return "\n".join(lines) + "\n"
+
+
+def header_with_mismatch(text, seed):
+    """The header with the kit's mismatch switched on and its seed set."""
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+        raise SimulationError(f"seed {seed!r} is not a positive integer")
+    lines = text.splitlines()
+    _replaced(lines, MISMATCH, ".param MC_MM_SWITCH", ".param MC_MM_SWITCH=1")
+    _replaced(lines, SEED, ".option seed", f".option seed={seed}")
     return "\n".join(lines) + "\n"
 
 

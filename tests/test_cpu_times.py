@@ -31,3 +31,15 @@ def test_run_without_a_time_is_listed(tmp_path, capsys):
 
 def test_no_logs_fails(tmp_path):
     assert cpu_times.main(["cpu_times", str(tmp_path)]) == 1
+
+
+def test_command_bench_reports_its_own_time(tmp_path):
+    folder = tmp_path / "eldcol" / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("bl_diff_mv = 265\ncpu time: 52.5 s, model and simulations\n")
+    quiet = tmp_path / "eldcol" / "spec" / "flow" / "tt"
+    quiet.mkdir(parents=True)
+    (quiet / "command.log").write_text("violations = 0\n")
+    times, missing = cpu_times.collect(tmp_path)
+    assert times["eldcol model"] == [52.5]
+    assert missing["eldcol flow"] == 1

@@ -1,5 +1,6 @@
 import math
 import os
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -7,7 +8,7 @@ import pytest
 from scipy.integrate import quad
 from scipy.stats import norm
 
-from model import bitline, failure, mismatch, parameters, spice
+from model import bench, bitline, decks, failure, mismatch, parameters, spice
 
 CASES = Path(__file__).resolve().parent / "cases"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -182,3 +183,111 @@ def test_devices_of_the_schematic_slice():
     latch = mismatch.pick(devices, "pfet_01v8", ("y", "yb"), channel=("vdd",))
     assert len(pair) == 4 and len(latch) == 2
     assert latch[0].vector.startswith("m.xslice.xsa.")
+
+
+def test_header_with_mismatch():
+    text = "* ss_cold\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 \n.param vdd=1.6\n"
+    lines = spice.header_with_mismatch(text, 7).splitlines()
+    assert lines == ["* ss_cold", ".param MC_MM_SWITCH=1", ".param MC_PR_SWITCH=0", ".option seed=7", ".param vdd=1.6"]
+
+
+def test_header_without_a_seed_raises():
+    with pytest.raises(spice.SimulationError, match="0 '.option seed' lines"):
+        spice.header_with_mismatch(".param MC_MM_SWITCH=0\n.param vdd=1.8\n", 1)
+    with pytest.raises(spice.SimulationError, match="2 '.param MC_MM_SWITCH' lines"):
+        spice.header_with_mismatch(".param MC_MM_SWITCH=0\n.param mc_mm_switch=1\n.option seed=1\n", 1)
+    with pytest.raises(spice.SimulationError, match="not a positive integer"):
+        spice.header_with_mismatch(".param MC_MM_SWITCH=0\n.option seed=1\n", 0)
+
+
+def test_timing_deck_holds_the_loads_before_the_run():
+    deck = decks.timing("header.spice", "cells.spice", 1.8, "x", probe=["m.xr15_c0.xpd0.mnfet"],
+                        thresholds={"m.xr15_c0.xpd0.mnfet": 0.0125})
+    lines = deck.splitlines()
+    held = lines.index("alter @m.xr15_c0.xpd0.mnfet[delvto] = 0.0125")
+    probed = lines.index("let delvto_0 = @m.xr15_c0.xpd0.mnfet[delvto]")
+    assert held < probed < lines.index("run")
+    assert {cell for cell, _ in decks.timing_loads()} == {"bitcell", "column_slice", "write_driver", "sa_bias"}
+
+
+def write_timing_run(folder, rise_ps, sae_ps):
+    """A timing run's wordline file and log, on a 10 ps grid: both wordline pulses step
+    up rise_ps after their clock edge, and sae follows the edge by sae_ps."""
+    rows = []
+    for ps in range(0, 9001, 10):
+        level = 1.8 if any(edge + rise_ps <= ps <= edge + rise_ps + 2000 for edge in (2500, 7500)) else 0.0
+        rows.append(f"{ps}e-12 {level} {ps}e-12 0")
+    (folder / "wordline.txt").write_text("\n".join(rows) + "\n")
+    return f"t_sae_read0 = {2500 + sae_ps}e-12\nt_sae_read1 = {7500 + sae_ps}e-12\n"
+
+
+def test_retimed_read_follows_its_own_wordline(tmp_path):
+    read = constant_read(20e-6, 15e-15, 10e-15, 5e3, 500e-12)
+    time = np.linspace(0, 9e-9, 901)
+    wave = bitline.Wordline(time, np.zeros(901), np.array([0, 1, 2.0]), np.zeros(3), np.zeros(3))
+    reads = {name: replace(read, wordline=wave, t_start=0.0, t_sae=1e-9) for name in decks.READS}
+    log = write_timing_run(tmp_path, 200, 700)
+    moved = parameters.retimed(reads, tmp_path / "wordline.txt", log)
+    # the window opens at the last point before the rise and closes at sae, 510 ps later
+    assert moved["read0"].t_start == pytest.approx(2.69e-9)
+    assert moved["read1"].t_sae == pytest.approx(8.2e-9)
+    assert moved["read0"].cell is read.cell and moved["read0"].loads is read.loads
+    longer = bitline.differential(constant_read(20e-6, 15e-15, 10e-15, 5e3, 510e-12))
+    assert bitline.differential(moved["read1"]) == pytest.approx(longer, rel=1e-4)
+
+
+def test_garbled_timing_sample_raises(tmp_path):
+    read = constant_read(20e-6, 15e-15, 10e-15, 5e3, 500e-12)
+    log = write_timing_run(tmp_path, 200, 700)
+    path = tmp_path / "wordline.txt"
+    path.write_text(path.read_text().replace("0.0 ", "nan ", 1))
+    with pytest.raises(spice.SimulationError, match="unparsed line"):
+        parameters.retimed({name: read for name in decks.READS}, path, log)
+    write_timing_run(tmp_path, 200, 700)
+    with pytest.raises(spice.SimulationError, match="no value for t_sae_read1"):
+        parameters.retimed({name: read for name in decks.READS}, path, log.splitlines()[0])
+
+
+def test_thresholds_of_the_loads():
+    log = "delvto_0 = 0.0353359\ndelvto_1 = -1.78081e-02\n"
+    assert parameters.thresholds(log, ["m.a", "m.b"]) == {"m.a": 0.0353359, "m.b": -0.0178081}
+    with pytest.raises(spice.SimulationError, match="no value for delvto_2"):
+        parameters.thresholds(log, ["m.a", "m.b", "m.c"])
+
+
+def test_sample_sigma():
+    assert bench.sample_sigma([1.0, 2.0, 3.0, 4.0], "test") == pytest.approx(math.sqrt(5 / 3))
+    with pytest.raises(spice.SimulationError, match="no mismatch was drawn"):
+        bench.sample_sigma([0.25, 0.25, 0.25], "test")
+    with pytest.raises(spice.SimulationError, match="at least 2"):
+        bench.sample_sigma([0.25], "test")
+    with pytest.raises(spice.SimulationError, match="not finite"):
+        bench.sample_sigma([0.25, np.nan], "test")
+
+
+def test_timing_adds_in_quadrature_per_read():
+    log0, log1 = failure.log_read_failure(0.05, 0.06, 0.003, 0.003, 0.0, 0.0, 0.0, 0.004, 0.0)
+    assert math.exp(log0) == pytest.approx(norm.sf(10.0), rel=1e-9)
+    assert math.exp(log1) == pytest.approx(norm.sf(20.0), rel=1e-9)
+
+
+def test_macro_over_a_shared_timing_shift():
+    dv0, dv1, sigma_cell, offset, timing0, timing1 = 0.04, 0.035, 0.01, 0.005, 0.008, 0.006
+
+    def macro_fails(z):
+        p0 = norm.sf((dv0 + timing0 * z + offset) / sigma_cell)
+        p1 = norm.sf((dv1 + timing1 * z - offset) / sigma_cell)
+        return (1 - ((1 - p0) * (1 - p1)) ** 256) * norm.pdf(z)
+
+    expected, _ = quad(macro_fails, -12, 12, points=[-5, -3, 0], limit=200)
+    log = failure.log_macro_failure(dv0, dv1, sigma_cell, sigma_cell, offset, 0.0, 0.0, timing0, timing1)
+    assert math.exp(log) == pytest.approx(expected, rel=1e-4)
+    # one draw for the macro fails it less often than a draw for every read
+    independent = failure.log_macro_failure(dv0, dv1, math.hypot(sigma_cell, timing0), math.hypot(sigma_cell, timing1),
+                                            offset, 0.0, 0.0)
+    assert log < independent
+
+
+def test_negative_timing_sigma_raises():
+    with pytest.raises(ValueError, match="sigma_timing is negative"):
+        failure.log_macro_failure(0.3, 0.3, 0.005, 0.005, 0.0, 0.006, 0.001, -0.001, 0.002)

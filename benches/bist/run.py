@@ -288,7 +288,7 @@ def main(argv=None):
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     for line in report:
         print(line)
-    print(f"simulation and compilation CPU time: {usage.ru_utime + usage.ru_stime:.2f} s")
+    print(f"cpu time: {usage.ru_utime + usage.ru_stime:.2f} s, simulations and compiles")
     print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")
     return 0

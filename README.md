@@ -26,11 +26,15 @@ an NMOS pair that steers a current-source tail into a cross-coupled PMOS latch.
 Each row holds two words interleaved bit by bit, so column 2i + A[0] carries bit i.
 The column slice (two precharges, the mux and the sense amplifier of one bit) is
 drawn by layout/column_slice.tcl, a Magic script on the kit's device generators,
-and every bench that holds the slice simulates its extracted netlist. The blocks,
-their ports, the timing, the wire loads and the places where the design departs
-from its plan are in doc/architecture.rst. The sense amplifier's error budget is doc/error_budget.rst,
-the reviews are doc/design_review.rst, the runs at the crossing corners are
-doc/corners.rst and the failures met on the way are doc/failures.rst.
+and every bench that holds the slice simulates its extracted netlist. The
+macro's datasheet is doc/datasheet.rst. The blocks, their ports, the timing,
+the wire loads, the March C- self-test controller (rtl/eldcol_bist.sv, with its
+bench, flow and co-simulation) and the places where the design departs from
+its plan are in doc/architecture.rst. The read path model (model/) is
+described in doc/model.rst, the sense amplifier's error budget in
+doc/error_budget.rst, the reviews in doc/design_review.rst, the runs at the
+crossing corners in doc/corners.rst and the failures met on the way in
+doc/failures.rst.
 
 ## Results
 
@@ -135,25 +139,32 @@ layout/column_slice.tcl writes. The bitlines enter at the top; the input pair's
 
 ```
 make          # the array bench at tt, printing its figures
-make check    # the tests, the slice's layout, then signoff run on each configuration in signoff/
+make check    # the tests, the slice's layout, the controller's simulation image,
+              # then signoff run on each configuration in signoff/
 ```
 
 Both install the Python packages that the project imports (requirements.txt).
 `make BENCH CORNER=ss_cold` runs one bench at one corner, for BENCH in array,
-unique, clock, column, offset, write, headroom and noise. `make layout` writes the
-slice's GDS to build/layout/, `make layout-plot` draws doc/column_slice.png from it,
-and `make crossings` runs the benches at the crossing corners outside CI and
-rewrites the table in doc/corners.rst. `make netlists` types out the
-generated netlists again (spice/array.spice, spice/eldcol.spice, and the array,
-unique-word, clock and column benches).
+unique, clock, column, offset, write, headroom, noise, cosim, bist, flow and
+model. `make layout` writes the slice's GDS to build/layout/, `make layout-plot`
+draws doc/column_slice.png from it, `make rtl` compiles the self-test
+controller for the co-simulation, and `make crossings` runs the benches at the
+crossing corners outside CI and rewrites the table in doc/corners.rst.
+`make netlists` types out the generated netlists again (spice/array.spice,
+spice/eldcol.spice, and the array, unique-word, clock, co-simulation and column
+benches). `python3 -m measure.datasheet_plots build/signoff/eldcol doc` draws
+the datasheet's plots from a run of the macro's configuration.
 
 ## Tools
 
 - signoff, the project's sign-off command. Only a last line of SIGNOFF PASS from
   `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is
   on the pending list, signoff/pending.
-- ngspice (45 was used).
+- ngspice (45 was used), with XSPICE's d_cosim and Icarus Verilog (13.0 was
+  used) for the co-simulation and the self-test bench.
 - Magic (8.3.629 was used) for the slice's layout, with Netgen and KLayout for
   signoff's LVS and DRC.
+- OpenROAD flow scripts under FLOW_HOME, with Yosys (0.69) and OpenROAD, for the
+  self-test controller on sky130hd.
 - The SKY130 kit (sky130A) under PDK_ROOT.
 - Python 3 with numpy, scipy, matplotlib and pytest.
