@@ -342,8 +342,7 @@ clk                in        the macro's CLK
 rst_n              in        asynchronous reset, released through two flip-flops
 checkerboard_only  in        strap, read once at the release of reset
 q[7:0]             in        the macro's Q
-ce, we, a[4:0],    out       commands, launched at the falling edge of CLK
-d[7:0]
+ce, we, a, d       out       commands, launched at the falling edge of CLK
 done               out       high once the last read has been compared
 fail               out       high from the first compare that missed
 ================== ========= =====================================================

@@ -12,9 +12,12 @@ March C- self-test controller in SystemVerilog.
 It operates from 1.6 to 1.95 V and from 0 to 85 C. Every figure below names
 the run that made it and says whether it comes from the transistors with the
 extracted column slice, from the transistors on the schematic, or from the
-read path model. Unless a figure says otherwise, the run is the clean-clone
-CI run of this tree described in the README (Results), made with
-``signoff run signoff/eldcol.toml``, and the bench that printed it is named.
+read path model. Unless a figure says otherwise, the run is the CI run
+(``bash .ci/run``) on a clean clone of commit cd0e292 on 2026-12-25, whose
+``signoff run signoff/eldcol.toml`` the README quotes under Results, and the
+bench that printed it is named. The plots of access, of the model and of the
+failure probability were drawn from that run by
+``python3 -m measure.datasheet_plots build/signoff/eldcol doc``.
 
 Corners
 -------
@@ -114,8 +117,7 @@ Figure                                tt       ss_cold  ff_hot   sn_fp_hot fn_sp
 ===================================== ======== ======== ======== ========= ========== =========== =====================================
 Read access, CLK to Q (ns)            1.54     2.36     1.20     1.95      2.04       at most 4.0 array, extracted slice
 Bitline differential at sae (mV)      253      269      238      173       301        at least 90 column, extracted slice
-Smallest data-line differential at    268      278      253      180       312        at least 90 array, extracted slice
-sae in the checkerboard (mV)
+Smallest DL differential, array (mV)  268      278      253      180       312        at least 90 array, extracted slice
 Offset sigma, 40 samples (mV)         6.05     5.01     6.71     5.92      5.22       at most 10  offset, extracted slice
 Cell flip after wordline rise (ns)    0.359    0.475    0.342    0.539     0.386      at most 1.5 write, extracted slice
 Input-referred noise (uV rms)         1044     1108     1112     797       1680       1000,       noise, amplifier schematic
@@ -207,8 +209,8 @@ Worst setup slack              0.102 ns                 flow bench, slow and fas
                                                         derate
 Worst hold slack               0.171 ns                 flow bench, as above
 Standard cells                 228 cells, 2014 um2      flow bench, the flow's final metrics
-Checkerboard on the whole      done, fail low,          cosim bench at tt, d_cosim with Icarus,
-macro                          256 bits compared        extracted slice
+Checkerboard, whole macro      done, fail low,          cosim bench at tt, d_cosim with Icarus,
+                               256 bits compared        extracted slice
 ============================== ======================== ===========================================
 
 The bench compares the controller's commands with a reference sequence typed

@@ -40,18 +40,23 @@ doc/failures.rst.
 
 The table joins the spec/table.md files that `signoff run signoff/eldcol.toml`
 and `signoff run signoff/column_slice.toml` wrote when `bash .ci/run` ran on a
-clean clone of this tree on 2026-12-25. The Netlist column says what each
-figure was simulated on. Every bench that holds the column slice (array,
-unique, clock, column, offset and write) simulates Magic's capacitance
-extraction of the drawn slice, with the rest of the macro on its schematic and
-estimated wire loads. The headroom and noise benches hold the amplifier alone
-and stay on its schematic. signoff's own table for the macro labels every row
-"on the schematic", because the rest of the macro is not drawn; the run's
-decks hold the extraction, which .ci/run checks (signoff/pending,
-extracted_slice_label). Rows that are not met, and the parts not built yet,
-stand in signoff/pending with their reasons. The slice's own configuration
-passed DRC (KLayout and Magic), LVS, extraction, its offset row and its
-layout fault, with a last line of SIGNOFF PASS.
+clean clone of commit cd0e292 on 2026-12-25 (the CI run that the datasheet
+and doc/model.rst quote). The Netlist column says what each figure was
+simulated on. Every bench that holds the column slice (array, unique, clock,
+column, offset, write, cosim and the model bench) simulates Magic's
+capacitance extraction of the drawn slice, with the rest of the macro on its
+schematic and estimated wire loads. The headroom and noise benches hold the
+amplifier alone and stay on its schematic. The bist bench runs the self-test
+controller in Icarus, the flow bench takes it through the OpenROAD flow, and
+the cosim bench runs it through d_cosim against the whole transistor macro.
+signoff's own table for the macro labels every row "on the schematic",
+because the rest of the macro is not drawn; the run's decks hold the
+extraction, which .ci/run checks (signoff/pending, extracted_slice_label).
+Rows that are not met stand in signoff/pending with their reasons. The macro's
+configuration ended SIGNOFF OPEN, with only the read energy failing, and
+caught its four planted faults. The slice's own configuration passed DRC
+(KLayout and Magic), LVS, extraction, its offset row and its layout fault,
+with a last line of SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -63,14 +68,14 @@ layout fault, with a last line of SIGNOFF PASS.
 | Read failures in 100 mismatch runs at 1.6 V and the slow corner, one column, transistors | at most 0 | 0 | reads | ss_cold sample 1 | 0 | 0 | met | extracted slice |
 | Cell flip after wordline rise, transistors | at most 1.5 | 0.53877 | ns | sn_fp_hot | 0.3421 | 0.53877 | met | extracted slice |
 | Read energy per access, transistors | at most 3 | 4.1562 | pJ | tt | 4.1562 | 4.1562 | missed | extracted slice |
-| Model against transistors on bitline differential at sense enable | at most 15 |  | % |  |  |  | not measured | not built |
+| Model against transistors on bitline differential at sense enable | at most 15 | 4.8316 | % | tt | 0.38897 | 4.8316 | met | model, extracted slice |
 | Read access at the typical corner, stretch | at most 2.5 | 1.5372 | ns | tt | 1.5372 | 1.5372 | met (stretch) | extracted slice |
 | Sense offset sigma, stretch | at most 6 | 6.0491 | mV | tt, sigma of 40 samples | 5.0147 | 6.0491 | missed (stretch) | extracted slice |
-| March C- controller against its reference sequence and injected faults | at most 0 |  | failures |  |  |  | not measured | not built |
-| Unknown outputs after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured | not built |
-| Routing and antenna violations after the OpenROAD flow | at most 0 |  | violations |  |  |  | not measured | not built |
-| Worst setup slack at the slow and fast corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured | not built |
-| Worst hold slack at the slow and fast corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured | not built |
+| March C- controller against its reference sequence and injected faults | at most 0 | 0 | failures | tt | 0 | 0 | met | logic in Icarus |
+| Unknown outputs after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met | logic in Icarus |
+| Routing and antenna violations after the OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met | sky130hd flow |
+| Worst setup slack at the slow and fast corners with a 5 % derate | at least 0 | 0.1016 | ns | tt | 0.1016 | 0.1016 | met | sky130hd flow |
+| Worst hold slack at the slow and fast corners with a 5 % derate | at least 0 | 0.1706 | ns | tt | 0.1706 | 0.1706 | met | sky130hd flow |
 | 32 address-derived words, all different, written over their inverse and read back, whole macro | at least 256 | 256 | bits | tt | 256 | 256 | met | extracted slice |
 | Read failures with mismatch at sf, 1.95 V, 0 and 85 C, one column, transistors | at most 0 | 0 | reads | fn_sp_cold temp=0 vdd=1.95 sample 1 | 0 | 0 | met | extracted slice |
 | Pair's upper input common-mode margin with the inputs at the precharge level, from operating points | at least 0 | -212.38 | mV | fn_sp_cold | -212.38 | 118.79 | missed (stretch) | amplifier schematic |
@@ -86,6 +91,10 @@ layout fault, with a last line of SIGNOFF PASS.
 | Unique words and reads after a write of their inverse into another word of the same columns, at the stated minimum CLK high (1.25 ns) and low (2.75 ns) times, whole macro | at least 280 | 280 | bits | ss_cold | 280 | 280 | met | extracted slice |
 | Smallest data-line differential at sae in the clock bench, signed towards the stored value, at the stated minimum CLK times | at least 90 | 159.7 | mV | sn_fp_hot | 159.7 | 215.59 | met | extracted slice |
 | Time from the flip of the far cell (row 15, column 15) to the fall of CLK, latest of its writes in the clock bench, at the stated minimum CLK high time | at least 0 | 0.2715 | ns | sn_fp_hot | 0.2715 | 0.2846 | met | extracted slice |
+| Self-test controller, co-simulated in Icarus, finished the physical checkerboard on the whole macro | at least 1 | 1 | flag | tt | 1 | 1 | met | extracted slice, Icarus |
+| Self-test controller's fail flag after the physical checkerboard on the whole macro, co-simulated | at most 0 | 0 | flag | tt | 0 | 0 | met | extracted slice, Icarus |
+| Bits of Q that the self-test controller compared in the co-simulated checkerboard | at least 256 | 256 | bits | tt | 256 | 256 | met | extracted slice, Icarus |
+| Model's bitline differential at sense enable, smaller of the column bench's two reads, held to the specification's floor | at least 90 | 173.41 | mV | sn_fp_hot | 173.41 | 294.75 | met | model, extracted slice |
 | Sense offset sigma of the extracted slice alone, untrimmed | at most 10 | 6.6835 | mV | ff_hot, sigma of 40 samples | 4.9934 | 6.6835 | met | extracted slice |
 
 The checkerboard gave 256 of 256 bits at every corner. Its per-corner figures, from
@@ -104,22 +113,26 @@ run, one ngspice thread a run:
 
 | Configuration and bench | Runs | CPU s | Longest run, s |
 |---|---|---|---|
-| column_slice offset | 120 | 340 | 3.9 |
-| eldcol array | 5 | 1824 | 410 |
-| eldcol clock | 2 | 673 | 378 |
-| eldcol column | 245 | 1380 | 16.2 |
-| eldcol headroom | 5 | 5.5 | 1.6 |
-| eldcol noise | 5 | 4.0 | 1.3 |
-| eldcol offset | 200 | 520 | 3.3 |
-| eldcol unique | 1 | 342 | 342 |
-| eldcol write | 5 | 3.6 | 0.7 |
+| column_slice offset | 120 | 337 | 3.3 |
+| eldcol array | 5 | 1955 | 425 |
+| eldcol bist | 1 | 2.1 | 2.1 |
+| eldcol clock | 2 | 659 | 362 |
+| eldcol column | 245 | 1354 | 13.5 |
+| eldcol cosim | 1 | 360 | 360 |
+| eldcol flow | 1 | 87 | 87 |
+| eldcol headroom | 5 | 4.0 | 0.9 |
+| eldcol model | 5 | 547 | 114 |
+| eldcol noise | 5 | 3.6 | 0.9 |
+| eldcol offset | 200 | 570 | 5.0 |
+| eldcol unique | 1 | 355 | 355 |
+| eldcol write | 5 | 3.4 | 0.7 |
 
-The figures are ngspice's analysis time, which leaves out loading the kit's
-models. `signoff run` used 493 s of user CPU and 68 s of wall time on the
-slice's configuration and 5455 s and 994 s on the macro's, and the whole of
-`make check` 6034 s of user CPU and 1094 s of wall time on 8 cores. An earlier
-clean-clone run of the same circuits, before the last documents and the
-slice check in .ci/run, gave the same tables.
+The figures are ngspice's analysis time for a deck, which leaves out loading
+the kit's models, and the whole CPU time that a command bench (bist, flow,
+model) reports. The flow runs on two threads. `signoff run` used 488 s of user
+CPU and 67 s of wall time on the slice's configuration and 7111 s and 1417 s
+on the macro's, with its fault runs, and the whole of `make check` 7683 s of
+user CPU and 1516 s of wall time on 8 cores.
 
 ![array bench at tt](doc/array_tt.png)
 
@@ -133,7 +146,9 @@ and Q toggles on every read.
 
 The slice's layout, 7.0 by 31.0 um, drawn by `make layout-plot` from the GDS that
 layout/column_slice.tcl writes. The bitlines enter at the top; the input pair's
-2 x 2 cross is in the middle.
+2 x 2 cross is in the middle. The datasheet's other plots (access across the
+corners, the model against the transistors and the failure probability against
+VDD) were drawn by `python3 -m measure.datasheet_plots` from the CI run above.
 
 ## Use
 
