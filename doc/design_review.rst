@@ -69,8 +69,11 @@ First review
      - Sizing from the mismatch area constant alone underestimates the offset
        and the cell-current spread.
      - The pair and the cell are sized from the kit's full expression and
-       fixed-seed runs.
-     - offset_sigma, read_failures
+       fixed-seed runs, and the model takes its sigmas from the same
+       expression.
+     - offset_sigma, read_failures; the model bench's offset and differential
+       sigmas set beside the mismatch runs (datasheet, Read failure
+       probability)
      - met, 5.0 to 6.7 mV over the five corners
    * - DR7
      - serious
