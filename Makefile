@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/eldcol.toml
 CORNER ?= tt
-BENCHES := array unique column offset write headroom noise cosim bist flow model
+BENCHES := array unique column offset write headroom noise energy cosim bist flow model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP := build/setup.stamp
 
@@ -20,6 +20,7 @@ netlists:
 	$(PYTHON) spice/eldcol.py
 	$(PYTHON) benches/array_bench.py
 	$(PYTHON) benches/column_bench.py
+	$(PYTHON) benches/energy_bench.py
 
 $(BENCHES): $(STAMP) netlists rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
