@@ -132,7 +132,8 @@ rail n 0.35 0 6.5
 rail n 7.45 0 4.95
 rail p 8.25 0.5 $width
 rail p 11.95 0.5 $width
-rail p 22.9 0.5 $width
+rail p 22.9 3.0 $width
+rect m1 0.5 22.66 3.0 23.14
 rail n 30.6 0 6.5
 rect m1 0 0 0.25 $height
 rect m1 6.75 8.0 $width 23.2
@@ -222,6 +223,8 @@ hwire m2 $pad18 6.1 $x_sae
 via2 $x_sae $pad18
 
 # input pair, a 2 x 2 cross on a shared source with dummies at the row ends
+# both rows 4.99 um from the nearest nwell edge, the latch well below and the
+# delay well above
 set dummy_x [list [expr {$xc - 1.745}] [expr {$xc + 1.745}]]
 set padlow [lindex [device sa_pair_low nfet 1.5 0.5 2 $xc 13.5 $top] 0]
 set padhigh [lindex [device sa_pair_high nfet 1.5 0.5 2 $xc 16.3 $top] 0]
@@ -256,23 +259,37 @@ via1 3.72 $pad9 h
 hwire m2 $pad9 $x_sae_d $x_sae
 via2 $x_sae $pad9
 
-# first stage of the sense enable delay, in a well of its own beside the tail
-rail n 17.9 0 2.8
-rect nwell 0 17.55 2.99 19.8
-set pad13 [lindex [device sa_m13 pfet 0.42 0.15 1 2.445 18.61 [concat $top {viagate 0}]] 0]
+# first stage of the sense enable delay, nmos below the vss rail
 set pad14 [lindex [device sa_m14 nfet 0.42 0.15 1 2.445 20.61 [concat $bottom {viagate 0}]] 1]
-vwire m1 2.225 17.9 18.61 0.23
 vwire m1 2.225 20.61 22.9 0.23
-rect li 2.36 $pad13 2.53 $pad14
-rect li 2.445 [expr {$pad13 - 0.085}] 3.07 [expr {$pad13 + 0.085}]
-mcon 3.07 $pad13
-via1 3.07 $pad13
-vwire m2 3.07 $pad9 $pad13
-vwire m1 2.665 18.61 20.61 0.23
+rect li 2.445 [expr {$pad14 - 0.085}] 3.07 [expr {$pad14 + 0.085}]
+mcon 3.07 $pad14
+via1 3.07 $pad14
+vwire m2 3.07 $pad9 $pad14
+vwire m1 2.665 19.84 20.61 0.23
 hwire m1 19.84 0.575 2.665 0.23
 via1 0.575 19.84
 hwire m2 19.84 0.575 $x_sae_d
 via2 $x_sae_d 19.84
+
+# The pmos sits in a well under the vss rail, whose lower edge is as far above
+# the pair's upper row as the latch's well is below the lower row. A well any
+# nearer the pair would shift one row's threshold and not the other's.
+rect nwell 0 22.04 2.99 23.08
+device sa_m13 pfet 0.42 0.15 1 1.5 22.56 {topc 0 botc 0 viasrc 0 viadrn 0}
+
+# gate from the nmos on poly, drain on li
+rect poly 2.37 20.9 2.52 22.05
+rect poly 1.425 21.9 2.52 22.05
+rect poly 1.425 21.9 1.575 22.25
+rect li 2.58 20.61 2.75 22.645
+rect li 1.635 22.475 2.75 22.645
+
+# well tap and source to the vdd strap
+rect nsd 0.38 22.435 0.86 22.685
+rect nsc 0.5 22.475 0.74 22.645
+rect li 0.04 22.475 1.365 22.645
+mcon 0.125 22.56
 
 # vss plates under the pair's input trunks, across the delay
 foreach x [list $x_dl $x_dlb] {
