@@ -23,7 +23,9 @@ def macro_generator():
 
 
 def control_path():
-    """Clock, column address, input latches, control, bias and row decoders of two reads."""
+    """Clock, column address, input latches, control, bias, row decoders and the replica
+    column of two reads."""
+    macro = macro_generator()
     out = []
     add = out.append
     add("* clock, and the column address that moves at the falling edge")
@@ -42,13 +44,17 @@ def control_path():
         add(f"xl_d{bit} 0 open open_b d{bit}_l d{bit}_lb vdd 0 input_latch")
     add("")
     add("* control and bias")
-    add("xctl clk ce_l we_l wle pcb sae wen open open_b vdd 0 control")
+    add("xctl clk ce_l we_l rbl rdone wle rwle_b pcb sae wen open open_b rd vdd 0 control")
     add("xbias vbias vdd 0 sa_bias")
     add("")
     add("* row decoders: the read row, and fifteen idle ones on wle")
     add(f"xrow{READ_ROW} vdd vdd wle wl vdd 0 row_decoder")
     for row in range(ROWS - 1):
         add(f"xrow{row} 0 vdd wle wl_idle{row} vdd 0 row_decoder")
+    add("")
+    add("* replica column, loaded as in the macro")
+    out += macro.replica("0")
+    out += macro.replica_loads("0")
     add("")
     return out
 
@@ -103,8 +109,8 @@ def deck():
         add(".ic " + " ".join(conditions[start:start + 4]))
     add("")
 
-    add(".save v(clk) v(sae) v(dl0) v(dlb0) v(q0) v(vdd) v(bl0) v(blb0) v(bl1) v(blb1) v(wl) v(y0) v(yb0)")
-    add(".tran 50p 11n 0 0.5n")
+    add(".save v(clk) v(sae) v(dl0) v(dlb0) v(q0) v(vdd) v(bl0) v(blb0) v(bl1) v(blb1) v(wl) v(y0) v(yb0) v(rbl) v(wle) v(xout0.qa)")
+    add(".tran 50p 11n 0 20p")
     add(".control")
     add("run")
     add("let vh = 0.5*v(vdd)[0]")
@@ -137,9 +143,22 @@ def deck():
     add("if q_read1 < vh")
     add("  let read_failures = read_failures + 1")
     add("end")
+    add("")
+    add("* output latch capture to the end of each sense pulse")
+    add("meas tran t_end0 when v(sae)=vh fall=1")
+    add("meas tran t_end1 when v(sae)=vh fall=2")
+    add("meas tran t_qa0 when v(xout0.qa)=vh fall=1")
+    add("meas tran t_qa1 when v(xout0.qa)=vh rise=1")
+    add("let margin0 = (t_end0 - t_qa0)*1e12")
+    add("let margin1 = (t_end1 - t_qa1)*1e12")
+    add("let sense_margin_ps = margin0")
+    add("if margin1 < margin0")
+    add("  let sense_margin_ps = margin1")
+    add("end")
     add('echo "bl_diff_mv = $&bl_diff_mv"')
     add('echo "wl_peak_pct = $&wl_peak_pct"')
     add('echo "read_failures = $&read_failures"')
+    add('echo "sense_margin_ps = $&sense_margin_ps"')
     add("rusage time")
     add(".endc")
     add(".end")

@@ -28,7 +28,8 @@ write_driver   spice/write_driver.spice   dl dlb d d_b wen vss
 input_latch    spice/input_latch.spice    d en en_b q q_b vdd vss
 predecoder     spice/predecoder.spice     a0 a0_b a1 a1_b p0 p1 p2 p3 vdd vss
 row_decoder    spice/row_decoder.spice    pa pb wle wl vdd vss
-control        spice/control.spice        clk ce we wle pcb sae wen open open_b vdd vss
+control        spice/control.spice        clk ce we rbl rdone wle rwle_b pcb sae wen open open_b rd vdd vss
+replica_column spice/replica_column.spice rbl rblb rwle_b pcb rdone vdd vss
 output_latch   spice/output_latch.spice   set_b reset_b q vdd vss
 eldcol         spice/eldcol.spice         clk ce we a0 ... a4 d0 ... d7 q0 ... q7 vdd vss
 ============== ========================== ======================================================================
@@ -51,6 +52,10 @@ wen         Write enable, active high. The driver pulls ``dlb`` low to write a 1
             (``d`` high) and ``dl`` low to write a 0.
 en, en_b    An input latch is transparent while ``en`` is high.
 p0 ... p3   A predecoder line is high when its two address bits equal its index.
+rbl         Replica bitline, precharged with the bitlines and pulled down in every
+            read by eight replica cells.
+rdone       High once ``rbl`` has fallen through its detector's trip.
+rwle_b      Replica wordline enable, active low.
 wle         Wordline enable, active high. A wordline is high when both of its
             predecoder lines and ``wle`` are high.
 set_b       Driven by ``y``. Low sets Q to 1.
@@ -65,23 +70,31 @@ VDD and equalized, the sense amplifiers' nodes are reset high and every
 wordline is low. The input latches are transparent and the decoders settle.
 
 At the rising edge the input latches close, precharge is released and the
-wordline enable (``wle``) rises. In a read ``wle`` falls again by itself: its
-own rise sets a timer in the control block, held until CLK falls, so the
-selected wordline is a pulse of about three gate delays at every corner. The
-sense enable (``sae``) is timed by a chain of long-channel inverters from the
-clock and rises just after the wordline has fallen. The amplifier resolves,
-its completion latch pulls the low node towards ground, the output latch
-captures the result and the Q buffer drives the pin. ``sae`` is a pulse of
-about 0.56 ns at tt (a copy of the column bench with a 20 ps step ceiling, as
-in the error budget).
+wordline enable (``wle``) rises. In a read the replica column times the rest.
+Its wordline is enabled two gates ahead of the row decoders, and eight of its
+sixteen cells, each a bitcell with ``qb`` tied to VDD, pull ``rbl`` down. ``rbl``
+drives the ``wle`` gate directly, so the selected wordline falls one loop delay
+after the replica trips, and ``rdone`` rises. The sense enable (``sae``) fires
+once ``rdone`` is high and the delayed wordline enable has fallen, so every
+read wordline is off while the amplifier resolves. Its completion latch pulls
+the low node towards ground, the output latch captures the result and the Q
+buffer drives the pin. The pulse ends a fixed delay after ``sae`` (two
+control stages at L = 0.3 um and two at L = 0.35 um), and an end latch holds
+``sae`` low until precharge has restored ``rbl``. The error budget (Replica
+bitline) gives the loop's timing and the differential it leaves at each
+corner, and the column bench's sense_margin row holds the time from the output
+latch's capture to the end of the pulse at 100 ps or more.
 
 In a write ``sae`` stays low, ``wen`` rises with the clock and the write
 driver pulls ``dl`` or ``dlb`` to ground through the mux. The wordline and
 ``wen`` stay high until CLK falls.
 
 Precharge and the reopening of the input latches both wait until CLK is low,
-the delayed wordline enable has fallen and ``sae`` has ended, so nothing moves
-under a live wordline or a resolving amplifier.
+the delayed wordline enable has fallen, ``sae`` has ended and no read is in
+flight (``busy``, from the replica's trip to the end of the sense pulse), so
+nothing moves under a live wordline or a resolving amplifier. At the slow
+corners ``sae`` rises after the stated minimum CLK high time, so a read can
+end after CLK has fallen.
 
 Bitlines at the end of a write
 ------------------------------
@@ -482,11 +495,14 @@ Output latch with input inverters
    bench, signoff sim at each corner). The row output_latch_held holds this
    at every corner.
 
-Self-timed read wordline
+Replica-timed read
    The plan ends the read wordline enable one wordline-path delay before
-   ``sae``, from the same chain. A timer started by the clock gave a pulse that
-   the wordline driver swallowed at tt and ss_cold (column bench), so the read pulse is
-   started by ``wle`` itself. ``sae`` still comes from the chain.
+   ``sae``, from a chain. The read wordline and ``sae`` now both follow the
+   replica column, and the chain is gone. The replica wordline leads the real
+   one by two gates to cover the loop from the replica's trip to the real
+   wordline's fall, so the replica trips before the real wordline is half up
+   and the loop's delay sets most of the wordline's on-time (error budget,
+   Replica bitline).
 
 Precharge release from the clock pin
    The precharge release is taken from CLK ahead of the clock buffer, so that

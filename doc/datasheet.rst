@@ -71,8 +71,11 @@ A while CLK is high. With CE low nothing happens and Q holds.
            |<-- read access -->|
 
 The bitlines are precharged while CLK is low. At the rise the wordline of
-the addressed row opens for a self-timed pulse in a read, or until CLK falls
-in a write, and the sense enable fires from a delay chain.
+the addressed row opens, until CLK falls in a write, or in a read until a
+replica bitline, discharged by eight replica cells, trips. The sense enable
+fires once that wordline is off, and the sense pulse ends a fixed delay
+later. At the slow corners a read ends after the stated minimum CLK high
+time, and precharge waits for it.
 
 Timing
 ------

@@ -245,3 +245,97 @@ The first landing was reviewed by reading its netlists, benches and waveforms, a
        has discharged. The cells of that column keep their data.
      - a copy of the array bench at tt that saves column 0's cells
      - explained
+
+Review of the third landing
+---------------------------
+
+The landing that drew the column slice and built the model, the self-test
+controller, its flow and the co-simulation was read by one reviewer, who also
+repeated its CI run on a clean clone and ran a random sequence of reads,
+writes and CE-low cycles on the whole macro with the extracted slice. T1, T5,
+T6 and T8 are taken up with the model and the interface, after the
+replica-timed read, and are open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 26 20 14
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - State
+   * - T1
+     - serious
+     - The model's read-failure probability has no term for the sense timing,
+       although the drawn slice's first mismatch runs lost reads through the
+       delayed enable racing the pulse end.
+     - Not yet made. A timing term is to be added to the model, with a test
+       of a known margin.
+     - none yet
+     - open
+   * - T2
+     - serious
+     - The completion delay was shortened in steps until one sample at
+       ss_cold passed, nothing measured the margin from the amplifier's
+       decision to the pulse end, and the crossings were last run on the
+       schematic with the old delay.
+     - ``sae`` is timed by a replica column, and the pulse ends a fixed delay
+       after ``sae`` (architecture, Operation). The column bench prints the
+       time from the output latch's capture to the end of the pulse, and a row
+       holds it at 100 ps or more in 100 mismatch samples at each of the five
+       corners. The crossings were run again on the final design with the
+       drawn slice (corner runs).
+     - sense_margin (column bench), ``make crossings``
+     - SENSE_MARGIN_STATE
+   * - T3
+     - serious
+     - The nwell of the enable's first delay stage ended 0.5 um above the
+       upper row of the input pair, over one side only.
+     - The stage's PMOS sits in a well of its own under the vss rail, as far
+       above the upper row as the latch's well is below the lower row. Both
+       rows are 4.99 um from the nearest well edge in the built GDS (upper
+       row's right gate 5.03 um), measured with KLayout.
+     - the slice's DRC, LVS and offset rows, slice_floating_gate fault
+     - done
+   * - T4
+     - serious
+     - A pending row blamed signoff for labelling the macro's rows "on the
+       schematic", a label that is right because those benches also hold
+       schematic cells.
+     - The row is gone, and the README says that the rows hold the extracted
+       slice with the rest of the macro on its schematic.
+     - measure.slice_source in .ci/run
+     - done
+   * - T5
+     - moderate
+     - In the co-simulation the bridge's two thresholds are equal, the
+       compares are counted as read commands times eight, and it runs at tt
+       only.
+     - Not yet made.
+     - none yet
+     - open
+   * - T6
+     - moderate
+     - The datasheet's setup and hold are the runs' conditions, not limits,
+       and the flow's constraints hold the controller only to them.
+     - Not yet made.
+     - none yet
+     - open
+   * - T7
+     - minor
+     - The error budget's operating-point, resolved-level and sensitivity
+       tables and the completion weight beside the amplifier were from the
+       schematic with the old delay.
+     - Measured again on the final design (error budget).
+     - headroom, column and offset benches and their scratch copies named
+       there
+     - done
+   * - T8
+     - minor
+     - At 1.6 and 1.95 V the model reuses the sigmas taken at the corner's own
+       supply, which the datasheet does not say.
+     - Not yet made.
+     - none yet
+     - open

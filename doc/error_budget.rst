@@ -13,17 +13,25 @@ common node switched to ground through two series devices on ``sae_late`` and
 ``sae`` falls. The output latch takes ``y`` and ``yb`` through two equal
 skewed inverters ahead of a NOR latch. One ``sa_bias`` block, a res_high_po
 resistor from VDD into a diode-connected NMOS with a MOS decoupling capacitor,
-feeds all eight amplifiers. doc/architecture.rst ("Departures from the plan")
-gives the reasons for the completion latch and the output latch's inverters.
+feeds all eight amplifiers. Architecture ("Departures from the plan") gives
+the reasons for the completion latch and the output latch's inverters.
+
+The read is timed by a replica column. The real wordline falls one loop delay
+after the replica bitline ``rbl`` trips, ``sae`` rises once the replica has
+tripped and the delayed wordline enable has fallen, and the sense pulse ends a
+fixed delay after ``sae`` (Replica bitline).
 
 The amplifier is checked against the bitline differential at ``sae``, whose
 floor is the specification's 90 mV and whose design target is 150 mV at every
 corner. Every figure on this page names the run that made it. Runs are
-``signoff sim signoff/eldcol.toml BENCH --corner CORNER -j 1`` on the
-schematic, abbreviated here as BENCH at CORNER. The row sf, 1.95 V, 0 C is
-``--corner fn_sp_cold --at vdd=1.95``. Scratch copies of a bench were run with
-``signoff sim`` on a scratch configuration that includes
-signoff/eldcol.limits.toml and the same ``[library]`` as signoff/eldcol.toml.
+``signoff sim signoff/eldcol.toml BENCH --corner CORNER --samples 0 -j 1``,
+abbreviated here as BENCH at CORNER. The column and offset benches hold the
+drawn slice (Magic's extraction) with the other cells on their schematics, and
+the headroom and noise benches hold the amplifier on its schematic. The row
+sf, 1.95 V, 0 C is ``--corner fn_sp_cold --at vdd=1.95``. Scratch copies of a
+bench were run with ``signoff sim`` on a scratch configuration that includes
+signoff/eldcol.limits.toml and the same ``[library]`` and drawn slice as
+signoff/eldcol.toml.
 
 Pair equations
 --------------
@@ -59,7 +67,7 @@ equalizer            0.42 / 0.15              as the reset devices
 completion pair      1 / 0.5                  long channel, little mismatch
 completion switches  2 / 0.15, 1.5 / 0.15     on ``sae_late`` and ``sae``
 delay, first stage   0.42 / 0.15, 0.42 / 0.15 small load on ``sae``
-delay, second stage  0.84 / 0.8, 0.42 / 0.8   sets the delay
+delay, second stage  0.84 / 0.35, 0.42 / 0.35 sets the delay with the drawn wiring
 precharge            0.6 / 0.15, 0.6 / 0.15   restores the bitlines, small load on ``pcb``
 precharge equalizer  0.42 / 0.15              trims the difference left by the precharge
 bias resistor        0.35 / 100               res_high_po, about 10 uA at tt
@@ -79,12 +87,14 @@ deck at tt, with one more amplifier whose ``sae`` is tied low.
 Operating points
 ----------------
 
-The headroom bench ties the latch nodes of one amplifier so that its operating
-point is the balanced, metastable one, with both inputs at VDD and ``sae``
-high. A 0 V source holds that amplifier's ``sae_late`` low, so the operating
-point is the sensing phase, with the completion latch off. Seven more
-amplifiers share the bias. The table gives what the bench prints (headroom at
-each corner).
+The headroom bench holds the amplifier on its schematic and ties the latch
+nodes of one amplifier so that its operating point is the balanced, metastable
+one, with both inputs at VDD and ``sae`` high. A 0 V source holds that
+amplifier's ``sae_late`` low, so the operating point is the sensing phase, with
+the completion latch off. Seven more amplifiers share the bias. The table gives
+what the bench prints (headroom at each corner). Because ``sae_late`` is held,
+the delay stages do not enter the operating point, and every figure equals the
+one printed with the second delay stage at L = 0.8 um.
 
 =============== =========== ======== =============== ========== =============== ================ ================= =============
 Corner          I_tail (uA) V_S (mV) \|V_GS,p\| (mV) V_t,n (mV) ICM margin (mV) Tail margin (mV) Switch drop (mV)  vbias (mV)
@@ -115,52 +125,53 @@ pulse. The levels that the output latch sees are therefore those at the end of
 a real pulse from the control block.
 
 They were measured in a scratch copy of the column bench, which reads a 0 and
-then a 1 through the real control chain, with measures added for ``y``,
-``yb``, the pair's common source and ``sae_late``. The levels are taken as
-``sae`` falls through 0.9 VDD, the end of the pulse, which the control block
-sets at chain tap d13. The copy used a 20 ps step ceiling, because with the
-bench's own 0.5 ns ceiling and the earlier, shorter pulse the low node came
-out up to 120 mV away (at sn_fp_hot) and the pulse up to 32 ps longer. The
-trip points (input equal to output) are from a scratch deck of one output
-latch, a DC sweep of ``set_b`` with ``reset_b`` at VDD, run with signoff at
-each corner. The ``reset_b`` inverter is equal. The lead is the time from the
-low node crossing the trip point to the end of the pulse, from the same copy
-given each corner's trip point (``--at trip=``). The table gives the read of
-0, which has the higher low node and the shorter lead at every corner. The
-high nodes of the two reads differ by 3 mV at most.
+then a 1 through the replica-timed control and the drawn slice, with measures
+added for ``y0``, ``yb0``, the pair's common source (``xslice0.xsa_cs`` in the
+extraction) and ``sae_late`` (``xslice0.xsa_sae_late``). The levels are taken
+as ``sae`` falls through 0.9 VDD, the end of the pulse. The bench and the copy
+use a 20 ps step ceiling. The trip points (input equal to output) are from a
+scratch deck of one output latch, a DC sweep of ``set_b`` with ``reset_b`` at
+VDD, run with signoff at each corner. The ``reset_b`` inverter is equal. The
+lead is the time from the low node crossing the trip point to the end of the
+pulse, from the same copy given each corner's trip point (``--at trip=``).
 
-=============== ========= =========== ========= ========== ========= ============ ========= ========== ===========
-Corner          Trip (mV) Source (mV) Low node  Trip - low Lead (ps) ``sae_late`` Low,      High node  High - trip
-                                      (mV)      (mV)                 at end (mV)  ``sae``   (mV)       (mV)
-                                                                                  held (mV)
-=============== ========= =========== ========= ========== ========= ============ ========= ========== ===========
-tt              929       171         172       757        179       1606         419       1788       859
-ss_cold         778       72          78        699        336       1416         334       1592       814
-ff_hot          1098      283         270       828        148       1728         488       1930       831
-sn_fp_hot       945       236         231       715        209       1441         321       1586       640
-fn_sp_cold      718       49          56        661        318       1334         476       1593       875
-sf, 1.95 V, 0 C 917       110         114       803        171       1731         521       1938       1021
-=============== ========= =========== ========= ========== ========= ============ ========= ========== ===========
+The table gives the read of 1, in which ``y0`` falls. Its low node is 2 to
+20 mV higher than in the read of 0. Its capture is also the later one, because
+setting the output latch passes through both NOR gates and resetting it
+through one, and it sets the column bench's ``sense_margin_ps`` at every
+corner. The read of 0 has the shorter lead, by 12 to 31 ps, which is given
+beside. The high nodes of the two reads differ by 17 mV at most.
+
+=============== ========= =========== ======== ========== ========= =========== ========= ========== =========
+Corner          Trip (mV) Source (mV) Low node Trip - low High node High - trip Lead (ps) Lead, read Low,
+                                      (mV)     (mV)       (mV)      (mV)                  of 0 (ps)  ``sae``
+                                                                                                     held (mV)
+=============== ========= =========== ======== ========== ========= =========== ========= ========== =========
+tt              929       316         247      682        1702      773         279       261        418
+ss_cold         778       201         155      622        1504      727         433       403        333
+ff_hot          1098      439         352      747        1859      760         224       212        487
+sn_fp_hot       945       338         280      666        1537      592         325       295        321
+fn_sp_cold      718       166         126      592        1500      782         414       391        473
+sf, 1.95 V, 0 C 917       306         235      682        1818      901         261       249        521
+=============== ========= =========== ======== ========== ========= =========== ========= ========== =========
 
 The source column is the pair's common source in the same read. The column
 "Low, ``sae`` held" is what the headroom bench prints as ``low_mv``, the low
 node of an amplifier given the 90 mV floor, 1.2 ns after ``sae`` rises and
-with ``sae`` held high, so the completion latch has had time to act. The trip
-points lie between 0.45 VDD (fn_sp_cold) and 0.59 VDD (sn_fp_hot).
+with ``sae`` held high. The trip points lie between 0.45 VDD (fn_sp_cold) and
+0.59 VDD (sn_fp_hot).
 
-The low node is still falling when the pulse ends, but by then it is far below
-the trip point. It crosses the trip point 148 ps (ff_hot) to 336 ps (ss_cold)
-before the end, and 100 ps before the end it was already down to 210 mV at
-fn_sp_cold and 702 mV at ff_hot. ``sae_late`` passes VDD/2 0.17 ns (ff_hot) to
-0.31 ns (ss_cold) before the end, so the completion latch acts for a large
-part of the pulse, and the low node ends within 13 mV of the pair's common
-source at every corner. At ss_cold and fn_sp_cold the pair alone takes the low
-node through the trip point, 31 and 83 ps before ``sae_late`` rises. At the
-other corners the crossing follows ``sae_late`` by 13 ps (sf, 1.95 V, 0 C) to
-64 ps (sn_fp_hot). The low node ends at least 661 mV below the trip point
-(fn_sp_cold) and the high node at least 640 mV above it (sn_fp_hot). The copy
-and the column bench itself read correctly at every corner (``read_failures``
-= 0).
+``sae_late`` passes VDD/2 68 ps (sf, 1.95 V, 0 C) to 125 ps (sn_fp_hot) before
+the low node crosses the trip point, so at every corner the completion latch
+is already pulling when the decision reaches the output latch. It acts for the
+last 0.30 ns (ff_hot) to 0.54 ns (ss_cold) of the pulse and takes the low node
+40 mV (fn_sp_cold) to 88 mV (ff_hot) below the pair's common source, and
+``sae_late`` is within 14 mV of VDD at the end. 100 ps before the end the low
+node is already down to 146 mV at fn_sp_cold and 549 mV at ff_hot. The low
+node ends at least 592 mV below the trip point (fn_sp_cold) and the high node
+at least 592 mV above it (sn_fp_hot). The copy and the column bench read
+correctly at every corner (``read_failures`` = 0). At sf, 1.95 V, 0 C the copy
+prints ``bl_diff_mv`` = 282.3 mV and ``sense_margin_ps`` = 193 ps.
 
 Resolution and sense enable
 ---------------------------
@@ -169,31 +180,34 @@ The headroom bench prints the time from ``sae`` at VDD/2 to the falling node at
 0.6 VDD with a 90 mV input (``t_resolve_ns``) and the ``vbias`` kick, the
 largest excursion of ``vbias`` from its level before ``sae`` while the eight
 tails switch. The completion delay is the time from ``sae`` to ``sae_late`` of
-the same amplifier, both at VDD/2. It was measured twice, in a scratch copy of
-the headroom deck (90 mV input, ``sae`` from a kit buffer) and in the scratch
-copy of the column bench (real control chain), where the sense pulse is also
-measured between its crossings of VDD/2.
+the same amplifier, both at VDD/2. It was measured in the scratch copy of the
+column bench (replica-timed control, drawn slice), where the sense pulse is
+also measured between its crossings of VDD/2, and in a scratch copy of the
+headroom deck that measures ``sae_late`` of an amplifier reading 90 mV
+(schematic, ``sae`` from a kit buffer). The two reads of the column copy agree
+to 2 ps in both figures.
 
 =============== ================ ===================== ===================== ============== ===============
 Corner          t_resolve (ns)   Completion delay,     Completion delay,     Sense pulse    vbias kick (mV)
                                  headroom (ns)         column (ns)           (ns)
 =============== ================ ===================== ===================== ============== ===============
-tt              0.34             0.34                  0.30                  0.56           12.3
-ss_cold         0.43             0.58                  0.47                  0.84           10.2
-ff_hot          0.27             0.25                  0.23                  0.46           14.6
-sn_fp_hot       0.47             0.45                  0.37                  0.71           11.4
-fn_sp_cold      0.35             0.50                  0.46                  0.76           10.7
-sf, 1.95 V, 0 C 0.25             0.27                  0.26                  0.50           13.1
+tt              0.23             0.17                  0.28                  0.76           14.1
+ss_cold         0.39             0.33                  0.47                  1.14           11.8
+ff_hot          0.18             0.12                  0.20                  0.60           16.9
+sn_fp_hot       0.34             0.25                  0.37                  0.96           13.5
+fn_sp_cold      0.29             0.23                  0.38                  1.01           12.3
+sf, 1.95 V, 0 C 0.17             0.12                  0.22                  0.66           14.9
 =============== ================ ===================== ===================== ============== ===============
 
-The access budget allows 0.30 ns. It is met at ff_hot and sf, 1.95 V, 0 C,
-and missed by 0.04 ns at tt, 0.05 ns at fn_sp_cold, 0.13 ns at ss_cold and
-0.17 ns at sn_fp_hot. With the 90 mV input the completion latch turns on
-before the falling node reaches 0.6 VDD at ff_hot (by 0.02 ns) and sn_fp_hot
-(by 0.02 ns), and together with it at tt, so its mismatch can enter the
-decision there. The headroom bench uses a 20 ps step ceiling, because with
-0.5 ns the latch's regeneration is stepped over. It contains no control block,
-and a re-run at tt after the sense pulse was lengthened gave the same figures.
+The access budget allows 0.30 ns. It is met at tt, ff_hot, fn_sp_cold and
+sf, 1.95 V, 0 C, and missed by 0.04 ns at sn_fp_hot and 0.09 ns at ss_cold.
+In the headroom copy the completion latch turns on 46 ps (sf, 1.95 V, 0 C) to
+99 ps (sn_fp_hot) before the falling node reaches 0.6 VDD, so at every corner
+``t_resolve`` includes its pull and its mismatch can enter the decision
+(Offset). The drawn slice's wiring on the delay nodes makes the completion
+delay in the column copy 0.08 to 0.15 ns longer than on the schematic. The
+headroom bench uses a 20 ps step ceiling, because with 0.5 ns the latch's
+regeneration is stepped over. It contains no control block.
 
 Offset
 ------
@@ -215,45 +229,58 @@ times (0.064/L + 0.992)(0.245/W + 0.965)(0.056/(W L) + 0.999). For a
 1.5 / 0.5 um finger the factor is 1.36 and sigma(V_t) is 5.3 mV, so two fingers
 a side give sigma(Delta V_t) = 5.3 mV across the pair. The pfet_01v8 term is
 5.856 mV um / sqrt(W L), so the 4 / 0.15 um PMOS latch has sigma(Delta V_t) =
-10.7 mV, and the 1 / 0.5 um completion pair 10.1 mV. The sensitivities were
-measured in a scratch copy of the offset deck whose amplifier has a 10 mV
-source in series with the gate of one device (``--at vos3=0.01`` and
-``--at vos10=0.01``).
+10.7 mV, and the 1 / 0.5 um completion pair 10.1 mV.
 
-========== ============================ ================================ ============ ============
-Corner     PMOS latch, per 10 mV (mV)   Completion pair, per 10 mV (mV)  Latch term   Completion
-                                                                         (mV)         term (mV)
-========== ============================ ================================ ============ ============
-tt         1.04                         1.51                             1.1          1.5
-fn_sp_cold 1.75                         0.63                             1.9          0.6
-========== ============================ ================================ ============ ============
+The sensitivities were measured in a scratch copy of the offset deck whose
+slice is the drawn slice's extraction with a source in series with the gate of
+one PMOS latch device (xm3) and, separately, of one completion-pair device
+(xm10), run at +10 and -10 mV (``--at vos3=0.01``, ``--at vos3=-0.01``, and
+the same for ``vos10``). The table gives half the difference between the two
+runs. A positive source lowers the offset for both devices. The copy without a
+source prints the offset bench's own nominal offset to the last digit (2.93 mV
+at tt and 1.95 mV at fn_sp_cold, offset at each corner). Each term is the
+sensitivity times the device pair's sigma(Delta V_t), and the estimate adds the
+two terms in quadrature to the pair's 5.3 mV.
 
-Added in quadrature to the pair's 5.3 mV, they give an estimate of 5.6 mV at
-both corners. The completion pair weighs more at tt than at fn_sp_cold,
-because at tt it turns on as the falling node passes 0.6 VDD, and at
-fn_sp_cold 0.15 ns later (scratch copy of the headroom deck, above).
+========== ============================ ================================ ============ ============ ==========
+Corner     PMOS latch, per 10 mV (mV)   Completion pair, per 10 mV (mV)  Latch term   Completion   Estimate
+                                                                         (mV)         term (mV)    (mV)
+========== ============================ ================================ ============ ============ ==========
+tt         1.29                         2.60                             1.4          2.6          6.1
+fn_sp_cold 0.56                         1.71                             0.6          1.7          5.6
+========== ============================ ================================ ============ ============ ==========
 
-=============== ======= ========== ========= ============ ==============================================
-Corner          Samples Sigma (mV) Mean (mV) Nominal (mV) Runs
-=============== ======= ========== ========= ============ ==============================================
-tt              40      6.05       2.04      3.12         full signoff run; nominal from signoff sim
-ss_cold         40      5.01       1.25                   full signoff run
-fn_sp_cold      40      5.22       1.21                   full signoff run
-ff_hot          40      6.71       3.03                   full signoff run (sigma); mean from signoff sim
-sn_fp_hot       40      5.92       1.62                   full signoff run (sigma); mean from signoff sim
-=============== ======= ========== ========= ============ ==============================================
+The completion pair weighs more than the PMOS latch at both corners. With the
+second delay stage at L = 0.35 um it turns on before the falling node reaches
+0.6 VDD (Resolution and sense enable). Its weight at tt is 2.60 mV per 10 mV,
+against 1.51 mV per 10 mV with L = 0.8 um as given here before. The estimate
+is 6.1 mV at tt against the 5.12 mV sigma measured below, and 5.6 mV at
+fn_sp_cold against 4.61 mV, so it overstates the measured sigma by about 1 mV
+at both corners.
 
-The figures are from the drawn slice with the second delay stage at
-L = 0.35 um. The means at tt, ss_cold and fn_sp_cold are the middle of the
-offset_mean_3sigma row's two figures. The means at ff_hot and sn_fp_hot are
-from the offset bench with 40 samples at every corner (signoff sim, same
-netlist and seeds). The sigma meets the specification's 10 mV limit at every
-corner and the 6 mV stretch goal at all but tt and ff_hot. The mean of 1 to
-3 mV and the nominal 3.1 mV at tt come from the drawn slice's remaining
-asymmetry (architecture, Column slice layout). On the schematic the nominal
-offset is 0.02 mV at tt and the sigma 7.15 mV (offset bench, signoff sim
-with ``--schematic``), because the shorter delay lets the completion pair's
-mismatch enter earlier.
+=============== ======= ========== ========= ============ ============= =============
+Corner          Samples Sigma (mV) Mean (mV) Nominal (mV) Lowest (mV)   Highest (mV)
+=============== ======= ========== ========= ============ ============= =============
+tt              40      5.12       4.32      2.93         -8.23         13.95
+ss_cold         40      4.54       3.39                   -7.01         12.30
+fn_sp_cold      40      4.61       3.36      1.95         -7.48         11.27
+ff_hot          40      5.60       5.40                   -8.27         16.66
+sn_fp_hot       40      5.02       3.94                   -8.60         13.05
+=============== ======= ========== ========= ============ ============= =============
+
+The statistics are from the offset bench with 40 samples at each corner
+(``--samples 40`` in place of ``--samples 0``, which runs the samples of every
+offset row at that corner), and the nominal figures from offset at tt and
+fn_sp_cold, all run for this page on the drawn slice with the second delay
+stage at L = 0.35 um and the first stage's nwell clear of the pair. The sigma
+meets the specification's 10 mV limit and the 6 mV stretch goal at every
+corner. The earlier full signoff run, made before that nwell was moved, gave
+6.05 mV at tt and 6.71 mV at ff_hot with means of 1.2 to 3.0 mV. The mean of
+3.4 to 5.4 mV and the nominal 2.9 mV at tt come from the drawn slice's
+remaining asymmetry (Architecture, Column slice layout). On the schematic the
+nominal offset is 0.02 mV at tt and the sigma 7.15 mV (offset bench, signoff
+sim with ``--schematic``), because the shorter delay lets the completion
+pair's mismatch enter earlier.
 
 Noise
 -----
@@ -290,47 +317,206 @@ deck then fixed at every corner (1.57 mV rms in all), the four pair fingers gave
 that stand for the mux 0.33 mV rms, which is 62 %, 34 % and 4 % of the noise
 power. Noise on ``vbias`` is common to both sides and does not enter ``vn``.
 
+Replica bitline
+---------------
+
+The replica column holds 16 cells on ``rbl``, which carries a bitline's wire
+load and the same precharge as a column. Each cell is a bitcell with ``qb``
+tied to VDD, so it reads a 0. Eight of them (k = 8) share the replica
+wordline ``rwl``, and the other eight are held off. ``rwl`` is driven from
+``rwle_b`` = NAND(``clk_i``, ``rd``, ``rbl``), two gates ahead of the row
+decoders, so it rises t_lead before the real wordline, and it falls again once
+``rbl`` has tripped. ``rbl`` drives the ``wle`` gate directly (``wle`` =
+``clk_i`` and ``ce`` and (``we`` or ``rbl``)), so the real wordline falls a
+loop delay t_loop after ``rbl`` crosses that gate's trip point V_trip. The
+detector inverter on ``rbl`` gives ``rdone``, and ``sae`` = ``rd`` and
+``rdone`` and ``wle_off`` and ``end_b`` rises once ``wle`` and the delayed
+wordline enable are both low.
+
+With each replica cell at the read current I_cell, ``rbl`` falls by
+Delta V_trip = VDD - V_trip in
+
+   t_rep = C_RBL Delta V_trip / (k I_cell)
+
+The real wordline is on for t_on = t_rep + t_loop - t_lead, over which the
+bitline develops Delta V_BL = I_cell t_on / C_BL, so to first order
+
+   Delta V_BL = Delta V_trip C_RBL / (k C_BL) + I_cell (t_loop - t_lead) / C_BL
+
+The first term does not depend on the cell current, so it is the part of the
+differential that the replica tracks. The second term is the cell current
+times a difference of two gate delays. Written with the capacitances the
+other way round, as Delta V_trip C_BL / (k C_RBL), the first term is the same
+only while C_RBL equals C_BL. With C_RBL close to C_BL, as here, both forms
+come to about Delta V_trip / k.
+
+================ ============ ================ =============== =============== ========= ==========
+Corner           I_cell (uA)  V_trip, ``wle``  Delta V_trip    Detector trip   C_BL (fF) C_RBL (fF)
+                              gate (mV)        (mV)            (mV)
+================ ============ ================ =============== =============== ========= ==========
+tt               52.5         866              934             926             26.6      30.4
+ss_cold          36.2         744              856             806             27.4      26.0
+ff_hot           61.1         989              961             1053            26.2      27.8
+sn_fp_hot        29.8         883              717             958             28.4      31.9
+fn_sp_cold       46.3         685              915             710             25.3      26.3
+================ ============ ================ =============== =============== ========= ==========
+
+I_cell is the DC current of one replica cell reading a 0 into a bitline held
+at VDD with its wordline at VDD. The trip points are the input-equals-output
+points of a DC sweep of ``rbl`` into the ``wle`` gate (``clk`` and ``ce`` high,
+``we`` low, through the control block) and into the detector inverter. Both
+come from a scratch deck run with signoff at each corner. C_BL and C_RBL are
+effective figures, the charge drawn through the access devices divided by the
+line's fall: for C_BL the reading cell over the wordline pulse, and for C_RBL
+the eight replica cells from the replica wordline's rise to the ``wle`` trip.
+They come from a scratch copy of each corner's column run that saves the
+access devices' currents, in the read of 1, whose bitline ``blb1`` has a
+neighbour on each side. C_RBL is 0.95 to 1.14 times C_BL.
+
+The same copy gives the timing of the loop. The wordline times are taken at
+VDD/2, and the trip where ``rbl`` crosses V_trip.
+
+============ =========== ========== =========== ========= ============ ============= ============= ===============
+Corner       t_lead (ps) t_rep (ps) t_loop (ps) t_on (ps) Trip before  Delta V_BL at Delta V_BL at ``dl``
+                                                          wordline     trip (mV)     wordline fall differential at
+                                                          at VDD/2                   (mV)          ``sae`` (mV)
+                                                          (ps)
+============ =========== ========== =========== ========= ============ ============= ============= ===============
+tt           203         132        337         265       72           0.1           255           228
+ss_cold      296         183        502         388       113          0.2           252           228
+ff_hot       166         115        266         215       51           2.1           245           215
+sn_fp_hot    274         174        412         312       100          0.1           159           150
+fn_sp_cold   249         160        450         361       89           0.2           315           270
+============ =========== ========== =========== ========= ============ ============= ============= ===============
+
+The replica trips 51 to 113 ps before the real wordline is half up, so the
+bitline differential at the trip is at most 2.1 mV, and nearly all of the
+differential develops over the loop delay, between the trip and the
+wordline's fall. The
+replica here acts mainly as a start point for a loop whose delay sets the
+on-time. Of the 215 to 388 ps of on-time, the part that scales with the cell
+current, C_RBL Delta V_trip / (k I_cell), is 55 to 96 ps, and the rest of t_rep
+and all of t_loop - t_lead are gate delays. With the figures above the
+first term is 101 to 133 mV and the second 145 to 368 mV. The cell conducts
+its DC current only near the top of the wordline's swing, so the two terms
+with the DC read current overstate the differential at the wordline's fall
+by 1.47 to 1.56 times. The bitline then shares its charge with ``dl`` through
+the mux, and the differential falls by a further 9 to 37 mV by ``sae``.
+Together these make the differential at the amplifier's gates I_cell t_on
+divided by 61 to 62 fF at every corner.
+
+The cell current spans 29.8 to 61.1 uA over the five corners, a ratio of 2.05,
+and the differential 150 to 270 mV, a ratio of 1.8, so the loop makes up only a
+little of the cell's spread. ff_hot has the strongest cells but the fastest
+loop and the shortest on-time, and it ends below tt. sn_fp_hot has the weakest
+cells with an on-time only 18 % longer than tt's, and it gives the smallest
+differential, 150 mV, at the design target. The replica would track the cell
+current if it tripped after the real wordline is up, so that the real bitline
+develops while ``rbl`` falls and the first term carries most of the
+differential. That needs a loop shorter than the on-time (t_loop < t_on); here
+the loop is 266 to 502 ps against on-times of 215 to 388 ps. No such variant
+was run. A scratch variant with k = 4, a replica wordline driver of half the
+size and ``rwle_b`` from the clock pin, which gives more lead, printed
+191, 115 and 191 mV at tt, sn_fp_hot and ss_cold (column at each corner on a
+scratch copy of the design, not run again for this page), a wider spread than
+the design's, and was not taken.
+
+After the trip ``rbl`` goes below ground, to between -153 mV (sn_fp_hot) and
+-280 mV (fn_sp_cold), while ``rwl`` falls with the cells' current already
+near zero, and it stays there until precharge. ``rdone`` rises before the
+delayed wordline enable has risen, and with ``sae`` waiting for that enable
+alone it carried a runt while the wordline was up, peaking at 46 mV (ff_hot)
+to 281 mV (ss_cold) in the read of 1. Neither affected a read in these runs.
+``sae`` now also waits for ``wle`` to be low (design failures, "Sense enable
+runt under the read wordline"). The figures on this page were taken before
+that change and before the precharge release took its four-device stack.
+Together they moved ``bl_diff_mv`` by -3.7 mV at tt, -2.5 mV at ss_cold and
+-1.1 mV at sn_fp_hot (column at each corner, nominal).
+
+The replica's own mismatch moves t_rep. The eight cells' currents average, so
+their part is sigma(I_cell) / (I_cell sqrt(k)) of the current-dependent part
+of t_rep. The ``wle`` gate's threshold mismatch moves the trip by
+sigma(V_trip) on a slope of k I_cell / C_RBL, 14 mV/ps at tt and 7.5 mV/ps at
+sn_fp_hot. The detector's threshold does not set the on-time, because ``sae``
+waits for the delayed wordline enable, which follows the wordline's fall. The
+sigmas are from the scratch DC deck above with 100 mismatch samples
+(``--samples 100``) at tt and sn_fp_hot.
+
+=========== ============== =============== ================ ============== ============== ===============
+Corner      sigma(I_cell)  sigma(I_cell)   sigma(V_trip),   sigma,         t_rep, cells   t_rep, ``wle``
+            (uA)           (%)             ``wle`` gate     detector (mV)  (ps)           gate (ps)
+                                           (mV)
+=========== ============== =============== ================ ============== ============== ===============
+tt          0.84           1.6             7.8              25.1           0.4            0.6
+sn_fp_hot   0.55           1.85            7.7              26.6           0.6            1.0
+=========== ============== =============== ================ ============== ============== ===============
+
+Together they move the on-time by 0.7 ps at tt and 1.2 ps at sn_fp_hot, 0.3 %
+and 0.4 % of it, one sigma. The on-time's spread comes from the loop instead.
+The column bench with 100 mismatch samples at sn_fp_hot (a scratch
+configuration that holds benches/column.sp unchanged under a single row,
+``--samples 100``) prints ``bl_diff_mv`` of 148.8 mV mean, 6.61 mV sigma and
+126.1 mV at the least, with no read failure. The two reads' differentials
+have a sigma of 4.0 % (read of 0) and 4.4 % (read of 1) of their means and a
+correlation of 0.66 between them. What they share is the wordline's on-time,
+set by the replica, the loop and the wordline's path. The shared part has a
+sigma of 3.4 %, and the replica's own part is about a tenth of that. The rest,
+2.1 % and 2.8 %, is each read's own cell and column, against 1.85 % for one
+cell's read current.
+
 Budget against the bitline differential
 ---------------------------------------
 
 ================================================== ============== ============
 Term                                               Worst measured Plan
 ================================================== ============== ============
-Offset, \|mean\| + 6 sigma (ff_hot)                43.3 mV        60 mV + mean
+Offset, \|mean\| + 6 sigma (ff_hot)                39.0 mV        60 mV + mean
 Noise, 6 sigma of the .noise estimate (fn_sp_cold) 10.1 mV        6 mV
 Leakage of 15 unselected cells, ff_hot             5 mV           5 mV
 Coupling from the neighbour column and kickback    10 mV          10 mV
-Sum                                                68.4 mV        81 mV + mean
+Sum                                                64.1 mV        81 mV + mean
 Cell-current mismatch, -3 sigma                    33 %           33 %
-Required differential, sum / 0.67                  102 mV         121 mV
+On-time mismatch, -3 sigma (sn_fp_hot)             10 %           none
+Required differential, sum / (1 - 0.33 - 0.10)     112 mV         121 mV
 ================================================== ============== ============
 
 The offset and noise terms are measured here. The worst offset term falls at
-ff_hot and the worst noise term at fn_sp_cold. The leakage, coupling and
-cell-current terms are the plan's. The required differential of 102 mV is
-above the specification's 90 mV floor and below the 150 mV design target. The
-noise term is 4.1 mV over the plan's and the offset term 17 mV under it.
+ff_hot and the worst noise term at fn_sp_cold. The on-time term is three times
+the sigma that the two reads share in the column bench's 100 mismatch samples
+at sn_fp_hot (Replica bitline), and the plan has none. Both it and the
+cell-current term scale the differential, so they are subtracted from one
+before the sum is divided. The leakage, coupling and cell-current terms are
+the plan's. One cell's read current has a sigma of 1.6 % at tt and 1.85 % at
+sn_fp_hot (Replica bitline), so the plan's 33 % is about six times the kit's
+-3 sigma. The required
+differential of 112 mV is above the specification's 90 mV floor and below the
+150 mV design target. The noise term is 4.1 mV over the plan's and the offset
+term 21 mV under it.
 
 The column bench prints the smaller of the two reads' differentials at the
 amplifier's gates as ``sae`` crosses VDD/2 (``bl_diff_mv``, column at each
-corner with ``--samples 0``).
+corner, run for this page).
 
 =============== ================== ================== =================
 Corner          bl_diff_mv (mV)    Required (mV)      Ratio
 =============== ================== ================== =================
-tt              253                102                2.5
-ss_cold         269                102                2.6
-ff_hot          238                102                2.3
-sn_fp_hot       173                102                1.7
-fn_sp_cold      301                102                2.9
+tt              227.7              112                2.0
+ss_cold         228.4              112                2.0
+ff_hot          215.4              112                1.9
+sn_fp_hot       149.9              112                1.3
+fn_sp_cold      269.9              112                2.4
 =============== ================== ================== =================
 
-The figures are from the full signoff run, with the column bench loaded as in
-the macro and the drawn slice in place. The differential exceeds the required
-one and the 150 mV target at every corner, by the least at sn_fp_hot. The
-array run prints the same measure over every read of the checkerboard
-(``dl_diff_min_mv``), 180 mV at sn_fp_hot and 253 to 312 mV at the other
-corners.
+The differential exceeds the required one at every corner, by the least at
+sn_fp_hot, and it meets the 150 mV target at every corner but sn_fp_hot,
+where it is 0.1 mV short. In the 100 mismatch samples at sn_fp_hot the
+smallest is 126.1 mV, still above the required 112 mV. The replica-timed
+control gives 150 to 270 mV over the five corners, against 173 to 301 mV with
+the former 13-stage chain (column at each corner, full signoff run). The array
+run prints the same measure over every read of the checkerboard
+(``dl_diff_min_mv``, array at each corner, run for this page), 147.9 mV at
+sn_fp_hot, 2.1 mV short of the target, and 212 to 287 mV at the other
+corners. Every array run read all 256 bits correctly.
 
 Not run
 -------
@@ -339,14 +525,19 @@ The following were not run for the current circuit.
 
 * The offset and noise benches at sf, 1.95 V, 0 C, and the offset bench with
   a second seed at any corner.
+* The offset bench on the schematic slice (``--schematic``), whose figures
+  under Offset were not repeated for this page.
 * The resolved levels at the end of a real sense pulse with mismatch, and with
   the differential at the 90 mV floor or the 150 mV target. The headroom
   bench applies the floor with ``sae`` held high.
 * The trip points of the output latch's inverters in transient, and with
   mismatch. The scratch deck is a DC sweep of the ``set_b`` inverter alone.
-* The latch and completion-pair sensitivities and the noise contribution
-  summary with the second delay stage at L = 0.35 um. The figures above for
-  them are from L = 0.8 um.
-* The operating-point and resolved-level tables above with the second delay
-  stage at L = 0.35 um and the drawn slice. They are from the schematic with
-  L = 0.8 um.
+* The noise contribution summary with the second delay stage at
+  L = 0.35 um. Its figures are from L = 0.8 um.
+* The pair's gate capacitance and the bias diode's current under Sizes, which
+  do not depend on the delay stages.
+* The replica's loop timing at sf, 1.95 V, 0 C, and with mismatch. The
+  replica's share of the on-time's spread is estimated from the DC sigmas, and
+  the column bench's 100 mismatch samples were run at sn_fp_hot alone, not at
+  the other corners of the sense_margin row.
+* A replica whose trip comes after the real wordline is up.

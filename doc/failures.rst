@@ -198,6 +198,114 @@ Read energy above the limit
    broken down again on the drawn slice, no further attempt has been made,
    and the row stays pending.
 
+   The energy bench (whole macro, drawn slice, a 0 V meter on each kind of
+   block, eight checkerboard reads at tt) then split those 4.16 pJ into 1.60
+   in the slices, 1.59 in the control block, 0.49 in the output latches and
+   Q, 0.22 in the row decoders, 0.12 in the input latches, 0.09 in the bias
+   and 0.05 in the predecoders. With the replica column in place of the
+   chain the bench gave 4.64 pJ, with 1.85 in the slices, 1.60 in the
+   control block and 0.20 in the replica. The sense pulse was 0.74 ns at tt
+   against 0.48 ns, because it ends a fixed delay after ``sae`` that must
+   cover the output latch's capture at sn_fp_hot with 100 ps to spare. A
+   scratch copy of the bench with a meter on each group of the control block
+   and of the slices put 0.45 pJ in the ``sae`` driver and its load, 0.24 in
+   ``pcb``, 0.18 in the latch enables and 0.17 in ``wle``, and in the slices
+   0.67 pJ in the PMOS latches (the tail current for the rest of the pulse
+   once the amplifier has decided), 0.59 in the output resets (the low node
+   restored to VDD), 0.36 in the local completion delays and 0.23 in the
+   precharge. These further attempts were made:
+
+   7. The completion delay taken out of the slices and ``sae_late`` driven
+      from the pulse-end chain of the control block, for all eight
+      amplifiers. On the schematic the energy bench fell from 4.03 to
+      3.79 pJ with ``sae_late`` from the chain's second stage and two
+      inverters, but the capture-to-end margin at tt fell from 245 to 127 ps
+      (column bench without mismatch), and to 3.95 pJ with ``sae_late`` from
+      the first stage, where the margin was 231 ps. Not kept, because the
+      slice would have to be drawn again for 0.1 to 0.2 pJ and the margin
+      is what the pulse's length is set by.
+   8. The replica wordline's load halved (the ``rblb`` side access devices
+      of the replica cells on ``vss``) and its driver halved: 4.66 pJ
+      against 4.64 pJ, because the later trip lengthened every bitline's
+      swing (slices +0.09 pJ) more than the replica saved (-0.035 pJ). Not
+      kept.
+   9. Narrower tail and completion switches on ``sae`` (1 um and 1 um for
+      2 um and 1.5 um): 3.95 against 4.03 pJ on the schematic, with 22 ps
+      less margin at tt. Not kept, for the same reasons as attempt 7.
+
+   Lengthening the last two pulse-end stages to L = 0.35 um for the margin
+   (Replica timing, below) raised the figure to 4.77 pJ, and the ``busy``
+   term of the precharge and latch enables to 4.84 pJ (energy bench at tt,
+   final design). Attempts 7 to 9 together would save about 0.3 pJ. The
+   specification's 3.0 pJ is out of reach with this amplifier and its
+   timing: the tail current that flows for the whole pulse, which the
+   slowest capture sets, the full swing of ``sae`` on eight amplifiers and
+   of one amplifier node a read, the completion delays and the enables of
+   the control block come to about 3.4 pJ before the bitlines, decoders,
+   replica and Q are counted (the scratch split above). The row stays
+   pending with 4.84 pJ.
+
+Replica timing
+--------------
+
+Replica wordline from a row decoder
+   The first replica column took its wordline from a full row decoder on
+   ``wle``, with the load of 16 cells, and started with the real wordlines.
+   Its trip came late, the loop from the trip through ``wle`` and the row
+   decoders to the wordline's fall took 400 to 470 ps at tt, and the bitline
+   differential at ``sae`` was about 700 mV, with 5.04 pJ per read at tt
+   (scratch copies of the column and energy benches). The replica wordline
+   now has a NAND3 of ``clk_i``, ``rd`` and ``rbl`` of its own, two gates
+   ahead of the row decoders, and a driver scaled to its eight cells.
+
+Replica with fewer cells and more lead
+   With k = 4 cells, a driver of half the width and the replica enable taken
+   from the clock pin, the differential at ``sae`` was 191, 115 and 191 mV at
+   tt, sn_fp_hot and ss_cold against 227, 150 and 229 mV with k = 8 (scratch
+   copies of the column bench, nominal). The replica still tripped before the
+   real wordline was half up, so the smaller k only lengthened the loop that
+   sets the wordline's on-time, and the spread between the corners grew.
+   k = 8 was kept.
+
+Sense pulse end raced by the output latch
+   With four control stages from ``sae`` to the end of the pulse, the output
+   latch captured 146 ps before the pulse end at sn_fp_hot without mismatch
+   and 98 ps in the worst of 100 mismatch samples (column bench, sample 89),
+   under the 100 ps that the sense_margin row asks. The last two stages are
+   now 0.84 / 0.42 um at L = 0.35, which gives 201 ps without mismatch there.
+
+Margin read with the bench's step ceiling
+   With the column bench's 0.5 ns step ceiling the capture-to-end margin came
+   out at 269 ps at ss_cold, against 167, 188, 180, 179 and 179 ps with
+   ceilings of 100, 50, 20, 10 and 5 ps (copies of the same run). The bench
+   now uses 20 ps, which costs about 10 s a run instead of 6 s.
+
+Precharge started under a read in flight
+   With replica timing ``sae`` rises about 1.6 ns after the clock at ss_cold,
+   later than the stated minimum CLK high time of 1.25 ns, and the read
+   wordline has fallen well before it. Precharge and the reopening of the
+   input latches waited only for CLK low, the delayed wordline enable and
+   ``sae``, so a clock falling between the wordline's fall and ``sae`` would
+   have restored the bitlines and moved the mux under the amplifier. This was
+   found by reading the timing of the column bench at ss_cold. Both now also
+   wait for ``busy``, high from the replica's trip to the end of the sense
+   pulse. As a fourth device in the precharge release's 3 um PMOS stack,
+   ``busy`` slowed the start of precharge after a write, and at ss_cold with
+   CLK high for 3.0 ns and low for 2.5 ns the read after a write had 12 mV on
+   its data lines (clock bench copy) where the chain's design had 127 mV. A
+   NOR gate merging ``sae`` and ``busy`` ahead of a three-device stack gave
+   115 mV there, but it started precharge later after a read, and the far
+   cell's write after a read at ss_cold with CLK high for 1.0 ns then flipped
+   36 ps after CLK fell. The stack now has four devices of 4 um.
+
+Sense enable runt under the read wordline
+   ``sae`` waited for the delayed wordline enable ``wle_d`` to be low, but
+   the replica trips before ``wle_d`` has risen at the start of a read, so
+   ``sae`` carried a runt of up to 371 mV while the read wordline was still
+   up (scratch copies of the column bench at each corner, with ``sae``
+   saved). No read failed with it. The sense enable now waits for both
+   ``wle`` and ``wle_d`` to be low.
+
 Benches
 -------
 
@@ -215,6 +323,20 @@ Column bench lighter than the macro
    loads, the fifteen input latches on the latch enables, fifteen idle row
    decoders on ``wle``, and the wire loads that spice/eldcol.py puts in the
    macro. It reads 193 mV at sn_fp_hot and 302 mV at tt (column bench).
+
+Energy bench's last read without the next address
+   The first energy bench measured its last read in the final cycle of the
+   sequence, so that read's window lacked the input latches' and decoders'
+   switching on the next address, which every other read carries. Its mean
+   was 4.1375 pJ at tt. One more read now follows the measured ones and is
+   not measured, which gives 4.1616 pJ, within 0.1 % of the array run's
+   4.156 pJ on the same design.
+
+Runs sharing signoff's output folder
+   Two ``signoff sim`` runs of the same bench started together wrote into
+   the same folder, which signoff empties at the start of each run, and one
+   of them read the other's half-written raw file. Scratch runs now each
+   name a folder of their own with ``--out``.
 
 Measure named like a node
    In the first cut of the new column bench a measure named ``dl0`` took the

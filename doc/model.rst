@@ -86,9 +86,10 @@ C, g                capacitance ac at 1 MHz of both columns of 16 cells (wordlin
                                 of the admittance over omega and g the real part between bitline and data
                                 line
 v_wl(t), t_sae      timing      transient of the control path with the column bench's clock and address:
-                                clock buffers, 15 input latches, control, bias, 16 row decoders, the read
-                                row of 16 cells and the 8 slices on held bitlines, the write drivers and the
-                                periphery wire loads, 20 ps step ceiling
+                                clock buffers, 15 input latches, control, bias, 16 row decoders, the
+                                replica column with its loads, the read row of 16 cells and the 8 slices on
+                                held bitlines, the write drivers and the periphery wire loads, 20 ps step
+                                ceiling
 timing samples      timing      the same transient at the corner's own supply, 10 times with the kit's
                                 mismatch on (seeds 1 to 10) and the read row, slices, write drivers and
                                 bias held at their nominal thresholds
@@ -135,7 +136,8 @@ differential add in quadrature to sigma_cell.
 The spread from the periphery's timing is found by sampling. The bench writes
 10 copies of the header into its run folder with ``MC_MM_SWITCH`` at 1 and
 seeds 1 to 10, and runs the timing deck through each at the corner's own
-supply. Only the control path may draw mismatch there, so the deck sets the
+supply. Only the control path, which holds the replica column, may draw
+mismatch there, so the deck sets the
 threshold shift (``delvto``) of every device of the 16 read-row cells, the 8
 slices, the 8 write drivers and the bias back to the value that the nominal
 timing run prints, and reads it back after the change. The model is integrated

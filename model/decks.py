@@ -240,6 +240,9 @@ def timing(header, netlist, vdd, tag, probe=(), thresholds=None):
     add("vio vio 0 {vdd}")
     add("")
     out += column_bench().control_path()
+    add("* the replica's neighbour bitline, at the precharge level")
+    add(f"vneighbour blb{COLUMNS - 1} 0 {{vdd}}")
+    add("")
     # a small difference on the held bitlines lets every amplifier resolve at once
     # rather than hang near its metastable point
     add("* read row on held bitlines, and the slices on the same")

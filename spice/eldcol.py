@@ -41,6 +41,19 @@ def slices(ground):
     return out
 
 
+def replica(ground):
+    """The replica column beside column 15."""
+    return [f"xrep rbl rblb rwle_b pcb rdone vdd {ground} replica_column"]
+
+
+def replica_loads(ground):
+    """The replica's bitline carries a bitline's wire, its own rblb and column 15 beside it."""
+    return [f"cw_rbl rbl {ground} {WIRE['bitline']}f",
+            f"cw_rblb rblb {ground} {WIRE['bitline']}f",
+            f"cc_rbl_rblb rbl rblb {COUPLING['bitline']}f",
+            f"cc_blb{COLUMNS - 1}_rblb blb{COLUMNS - 1} rblb {COUPLING['bitline']}f"]
+
+
 def bitline_loads(ground):
     out = []
     for c in range(COLUMNS):
@@ -83,7 +96,7 @@ def lines():
 
     add("")
     add("* control")
-    add("xctl clk ce_l we_l wle pcb sae wen open open_b vdd vss control")
+    add("xctl clk ce_l we_l rbl rdone wle rwle_b pcb sae wen open open_b rd vdd vss control")
     add("xbias vbias vdd vss sa_bias")
 
     add("")
@@ -103,12 +116,17 @@ def lines():
     add(f"xarr {bitlines} {wordlines} vdd vss array")
 
     add("")
+    add("* replica column")
+    out += replica("vss")
+
+    add("")
     add("* column slices, write drivers and output latches, bit i on columns 2i and 2i+1")
     out += slices("vss")
 
     add("")
     add("* estimated wire loads")
     out += bitline_loads("vss")
+    out += replica_loads("vss")
     for row in range(ROWS):
         add(f"cw_wl{row} wl{row} vss {WIRE['wordline']}f")
     for k in range(4):

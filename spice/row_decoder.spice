@@ -13,5 +13,5 @@ xmn3 s2 pb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.19 as=0.37 pd=1.56
 * wordline driver, about 30 fF of access gates and wire
 * rising edge sets the read, so the pull-up is the wide one
 xmp4 wl nd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn4 wl nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn4 wl nd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends row_decoder

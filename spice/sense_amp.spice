@@ -30,8 +30,8 @@ xm8 tail vbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.6 as=1.16 pd=4.3 p
 * trip point at some corners. Once the pmos latch has decided, a cross-coupled nmos
 * pair switched by a delayed sae pulls that node towards ground for the rest of
 * the sense pulse. It turns on soon after sae, so with a small input its own
-* mismatch enters the decision (about 0.15 mV per mV with the second delay stage
-* at L = 0.8, error budget).
+* mismatch enters the decision (about 0.26 mV per mV at tt with the second delay
+* stage at L = 0.35, error budget).
 xm10 y yb lat vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.15 pd=2.58 ps=1.3
 xm11 yb y lat vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.15 pd=2.58 ps=1.3
 * sae in the stack as well, so the latch lets go at once when sae falls rather than

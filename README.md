@@ -17,6 +17,7 @@ an NMOS pair that steers a current-source tail into a cross-coupled PMOS latch.
     |                          |        | 16 x 16 6T  |          |
     |                          +------->|    array    |          |
     |                                   +-------------+          |
+    |<--rbl-- replica column (8 of 16 cells pull rbl on a read)  |
     |                                          | bl, blb         |
     |                          8 column slices: precharge, 2:1 mux, sense amplifier
     |                                          | y, yb
@@ -24,6 +25,9 @@ an NMOS pair that steers a current-source tail into a cross-coupled PMOS latch.
 ```
 
 Each row holds two words interleaved bit by bit, so column 2i + A[0] carries bit i.
+A read is timed by a replica column beside the array: its bitline ends the read
+wordline and releases the sense enable, and the sense pulse ends a fixed delay
+after the sense enable.
 The column slice (two precharges, the mux and the sense amplifier of one bit) is
 drawn by layout/column_slice.tcl, a Magic script on the kit's device generators,
 and every bench that holds the slice simulates its extracted netlist. The
@@ -49,9 +53,10 @@ schematic and estimated wire loads. The headroom and noise benches hold the
 amplifier alone and stay on its schematic. The bist bench runs the self-test
 controller in Icarus, the flow bench takes it through the OpenROAD flow, and
 the cosim bench runs it through d_cosim against the whole transistor macro.
-signoff's own table for the macro labels every row "on the schematic",
-because the rest of the macro is not drawn; the run's decks hold the
-extraction, which .ci/run checks (signoff/pending, extracted_slice_label).
+These rows hold the extracted slice with the rest of the macro on its
+schematic, which is why signoff's own table for the macro labels them "on
+the schematic" and its note names the schematic cells. .ci/run checks each
+run deck of the macro's run for the extracted slice (measure.slice_source).
 Rows that are not met stand in signoff/pending with their reasons. The macro's
 configuration ended SIGNOFF OPEN, with only the read energy failing, and
 caught its four planted faults. The slice's own configuration passed DRC
@@ -160,14 +165,15 @@ make check    # the tests, the slice's layout, the controller's simulation image
 
 Both install the Python packages that the project imports (requirements.txt).
 `make BENCH CORNER=ss_cold` runs one bench at one corner, for BENCH in array,
-unique, clock, column, offset, write, headroom, noise, cosim, bist, flow and
-model. `make layout` writes the slice's GDS to build/layout/, `make layout-plot`
+unique, clock, column, offset, write, headroom, noise, energy, cosim, bist, flow
+and model. `make layout` writes the slice's GDS to build/layout/, `make layout-plot`
 draws doc/column_slice.png from it, `make rtl` compiles the self-test
 controller for the co-simulation, and `make crossings` runs the benches at the
 crossing corners outside CI and rewrites the table in doc/corners.rst.
 `make netlists` types out the generated netlists again (spice/array.spice,
-spice/eldcol.spice, and the array, unique-word, clock, co-simulation and column
-benches). `python3 -m measure.datasheet_plots build/signoff/eldcol doc` draws
+spice/eldcol.spice, and the array, unique-word, clock, co-simulation, column
+and energy benches, with the energy bench's copy of the macro that has a supply
+for each kind of block). `python3 -m measure.datasheet_plots build/signoff/eldcol doc` draws
 the datasheet's plots from a run of the macro's configuration.
 
 ## Tools
