@@ -75,8 +75,8 @@ Its wordline is enabled two gates ahead of the row decoders, and eight of its
 sixteen cells, each a bitcell with ``qb`` tied to VDD, pull ``rbl`` down. ``rbl``
 drives the ``wle`` gate directly, so the selected wordline falls one loop delay
 after the replica trips, and ``rdone`` rises. The sense enable (``sae``) fires
-once ``rdone`` is high and the delayed wordline enable has fallen, so every
-read wordline is off while the amplifier resolves. Its completion latch pulls
+once ``rdone`` is high and both ``wle`` and the delayed wordline enable are
+low, so every read wordline is off while the amplifier resolves. Its completion latch pulls
 the low node towards ground, the output latch captures the result and the Q
 buffer drives the pin. The pulse ends a fixed delay after ``sae`` (two
 control stages at L = 0.3 um and two at L = 0.35 um), and an end latch holds
@@ -95,6 +95,17 @@ flight (``busy``, from the replica's trip to the end of the sense pulse), so
 nothing moves under a live wordline or a resolving amplifier. At the slow
 corners ``sae`` rises after the stated minimum CLK high time, so a read can
 end after CLK has fallen.
+
+Replica bitline below ground
+----------------------------
+
+The replica's eight cells take ``rbl`` to ground within about 130 ps of its
+trip, and ``rwl`` falls only afterwards, through ``rwle_b``. The falling
+``rwl`` couples through the eight access devices onto ``rbl``, which then sits
+at -153 mV (sn_fp_hot) to -280 mV (fn_sp_cold) until precharge (error budget,
+Replica bitline). Each replica cell's ``qb`` is tied to VDD, so no cell can
+flip, and 0.28 V of forward bias on the access devices' junctions is far
+below a diode's turn-on.
 
 Bitlines at the end of a write
 ------------------------------
@@ -278,6 +289,9 @@ predecoder line             metal 1 43           3.7         6          along 16
 ``d_l``, ``d_lb``           metal 1 30           2.6         3          input latch to its write driver
 ``y``, ``yb``               metal 1 20           1.7         2          amplifier to its output latch
 ``q``                       metal 1 50           4.3         5          output latch to the pin
+``rbl``, ``rblb``           metal 2 43           3.35        3.5        replica column, as a bitline
+``rblb`` to ``blb15``       metal 2 43           2.15        2.2        the replica beside column 15
+``rbl`` to ``rblb``         metal 2 43           2.15        2.2        as a bitline pair
 =========================== ======= ============ =========== ========== ====================================
 
 Every estimate in use is at least the kit's figure for its length. The

@@ -296,7 +296,11 @@ Precharge started under a read in flight
    NOR gate merging ``sae`` and ``busy`` ahead of a three-device stack gave
    115 mV there, but it started precharge later after a read, and the far
    cell's write after a read at ss_cold with CLK high for 1.0 ns then flipped
-   36 ps after CLK fell. The stack now has four devices of 4 um.
+   36 ps after CLK fell. The stack now has four devices of 4 um, which
+   gave 45 mV in the same read: the replica had also widened the ``we`` and
+   ``rbl`` devices on ``wle_b`` to 4 um, and the clock's 1 um pull-up there
+   let the write wordline fall later. That pull-up is now 2 um, which gives
+   113 mV (clock bench copies at ss_cold, CLK high 3.0 ns and low 2.5 ns).
 
 Sense enable runt under the read wordline
    ``sae`` waited for the delayed wordline enable ``wle_d`` to be low, but
