@@ -342,6 +342,13 @@ Runs sharing signoff's output folder
    of them read the other's half-written raw file. Scratch runs now each
    name a folder of their own with ``--out``.
 
+Whole-macro runs beside CI out of memory
+   A whole-macro run of ngspice takes about 2.1 GB. Four clock bench copies
+   run beside ``bash .ci/run``, which itself runs up to eight at once, used
+   the machine's 23 GB, and the kernel ended two runs, one of them CI's array
+   run at ff_hot. That CI run was stopped and started again with nothing
+   else running.
+
 Measure named like a node
    In the first cut of the new column bench a measure named ``dl0`` took the
    place of the node ``v(dl0)`` in the measures after it, which then read a

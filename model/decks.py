@@ -35,7 +35,7 @@ AC_FREQUENCY = 1e6
 WORDLINE_LEVELS = 19
 
 # timing run, stop and step ceiling
-TIMING_STOP = 9e-9
+TIMING_STOP = 11e-9
 TIMING_STEP = 20e-12
 
 

@@ -111,14 +111,18 @@ xmn99 wle_off wle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 * Precharge and the input latches wait for clk low, the delayed wordline enable and
 * the end of the read, so nothing moves under a live wordline or amplifier.
 
-* read in flight, from the replica's trip to the end of the sense pulse
+* read in flight, rd and rdone and end_b, from the replica's trip to the end of
+* the sense pulse
 * The replica trips and the wordline falls well before sae at the slow corners,
 * so a clock that falls in between must not start precharge or reopen the
-* latches under the amplifier's inputs.
+* latches under the amplifier's inputs. rd keeps it from holding precharge off
+* for good when the macro starts with rbl low and no read latched.
 xmp70 busy_b rdone vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmp71 busy_b end_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmn70 busy_b rdone s70 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.13 pd=2.26 ps=1.14
-xmn71 s70 end_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.13 as=0.24 pd=1.14 ps=2.26
+xmp69 busy_b rd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmn70 busy_b rdone s70 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.19 pd=3.1 ps=1.56
+xmn71 s70 end_b s69 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.19 as=0.19 pd=1.56 ps=1.56
+xmn69 s69 rd vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.19 as=0.37 pd=1.56 ps=3.1
 xmp72 busy busy_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn72 busy busy_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
