@@ -195,47 +195,52 @@ and both ends of every bracket were run. Each setting was a copy of the
 clock bench written by ``python3 benches/array_bench.py --high HIGH --low LOW
 --out FOLDER`` and run with ``signoff sim CONFIG BENCH --corner CORNER
 --samples 0 -j 1``, where CONFIG includes the macro's configuration and adds
-the copy as a bench.
+the copy as a bench. The runs below are on the replica-timed design of the
+landing, before ``busy`` took ``rd`` (failure "Precharge held off for good at
+start-up"), which changes nothing once the macro has started.
 
 =========== ============ ============ ============ ============ ==========
 Corner      High fails   High passes  Low fails    Low passes   Cycle
 =========== ============ ============ ============ ============ ==========
 ss_cold     0.75 ns      1.0 ns       2.25 ns      2.5 ns       3.5 ns
-sn_fp_hot   0.75 ns      1.0 ns       1.75 ns      2.0 ns       3.0 ns
-fn_sp_cold  0.75 ns      1.0 ns       2.0 ns       2.25 ns      3.25 ns
+sn_fp_hot   0.75 ns      1.0 ns       2.0 ns       2.25 ns      3.25 ns
+fn_sp_cold  0.75 ns      1.0 ns       1.75 ns      2.0 ns       3.0 ns
 =========== ============ ============ ============ ============ ==========
 
 =========== ======= ======= ====== ============ ============ =========
 Corner      High    Low     Bits   Far margin   Smallest dl  Verdict
 =========== ======= ======= ====== ============ ============ =========
-ss_cold     0.75    3.0     280    -0.204 ns    242 mV       fails
-ss_cold     1.0     3.0     280    0.056 ns     249 mV       passes
-ss_cold     1.25    3.0     280    0.280 ns     247 mV       passes
-ss_cold     3.0     2.25    280    2.031 ns     36 mV        fails
-ss_cold     3.0     2.5     280    2.029 ns     127 mV       passes
-ss_cold     3.0     2.75    280    2.029 ns     216 mV       passes
-sn_fp_hot   0.75    3.0     280    -0.224 ns    156 mV       fails
-sn_fp_hot   1.0     3.0     280    0.028 ns     161 mV       passes
-sn_fp_hot   1.25    3.0     280    0.271 ns     160 mV       passes
-sn_fp_hot   3.0     1.75    276    2.013 ns     -45 mV       fails
-sn_fp_hot   3.0     2.0     280    2.020 ns     104 mV       passes
-sn_fp_hot   3.0     2.25    280    2.020 ns     158 mV       passes
-fn_sp_cold  0.75    3.0     280    -0.046 ns    274 mV       fails
-fn_sp_cold  1.0     3.0     280    0.202 ns     273 mV       passes
-fn_sp_cold  1.25    3.0     280    0.448 ns     274 mV       passes
-fn_sp_cold  3.0     2.0     280    2.195 ns     88 mV        fails
-fn_sp_cold  3.0     2.25    280    2.195 ns     197 mV       passes
-fn_sp_cold  1.25    2.75    280    0.449 ns     274 mV       passes
+ss_cold     0.75    3.0     280    -0.298 ns    148 mV       fails
+ss_cold     1.0     3.0     280    0.015 ns     169 mV       passes
+ss_cold     3.0     2.25    280    2.003 ns     13 mV        fails
+ss_cold     3.0     2.5     280    2.010 ns     113 mV       passes
+sn_fp_hot   0.75    3.0     280    -0.251 ns    126 mV       fails
+sn_fp_hot   1.0     3.0     280    0.002 ns     129 mV       passes
+sn_fp_hot   3.0     1.75    276    1.968 ns     -74 mV       fails
+sn_fp_hot   3.0     2.0     280    1.971 ns     78 mV        fails
+sn_fp_hot   3.0     2.25    280    1.973 ns     137 mV       passes
+fn_sp_cold  0.75    3.0     280    -0.075 ns    199 mV       fails
+fn_sp_cold  1.0     3.0     280    0.160 ns     226 mV       passes
+fn_sp_cold  3.0     1.75    280    2.139 ns     39 mV        fails
+fn_sp_cold  3.0     2.0     280    2.150 ns     116 mV       passes
+fn_sp_cold  1.25    2.75    280    0.403 ns     250 mV       passes
 =========== ======= ======= ====== ============ ============ =========
 
-At 0.75 ns high every bit was still written and read, because the wordline
-enable falls 0.34 to 0.45 ns after CLK, but the far cell flipped after CLK
-had fallen. The low time is set by the data lines. In a write the driver
+Against the chain-timed design the low limit moved one step later at
+sn_fp_hot (2.0 ns failed with 78 mV where it passed with 104 mV) and one step
+earlier at fn_sp_cold, and the high limit and the ss_cold low limit stayed.
+The far write at 1.0 ns high passes by only 2 ps at sn_fp_hot. A read now
+ends up to 2.7 ns after the rising edge at ss_cold, after CLK has fallen at
+the stated high time, and precharge waits for it through ``busy``.
+
+At 0.75 ns high every bit was still written and read, because a write's
+wordline enable falls only some hundreds of picoseconds after CLK, but the
+far cell flipped after CLK had fallen. The low time is set by the data lines. In a write the driver
 pulls ``dl`` or ``dlb`` of each bit to ground through the mux, and the data
 lines have no precharge of their own. They are restored through the mux by
 the bitline precharge devices, which turn on only when CLK is low, the
-delayed wordline enable has fallen and ``sae`` has ended, about 1 ns after
-CLK falls. When the next address reopens the latch, ``a0_l`` and ``a0_lb``
+delayed wordline enable has fallen and no read is in flight, more than 1 ns
+after CLK falls at ss_cold. When the next address reopens the latch, ``a0_l`` and ``a0_lb``
 both stand high for about 0.5 ns, and only the mux's NMOS devices restore
 the pulled line, which stops near VDD less an NMOS threshold. A read of
 another word of the same columns then starts with the differential of the
@@ -247,14 +252,11 @@ Stated minimums
 ~~~~~~~~~~~~~~~
 
 The stated high and low times are each one 0.25 ns step above the longest
-found limit: 1.25 ns (25 % above 1.0 ns) and 2.75 ns (10 % above 2.5 ns).
-At 2.5 ns low the smallest differential at ss_cold is 127 mV and at 2.75 ns
-216 mV, against 247 mV with 3.0 ns. The stated pair was run at fn_sp_cold in
-the search (last line of the table above). At ss_cold and sn_fp_hot it is
-the clock bench itself, whose rows hold it in the full signoff run. The
-first search, on the schematic with estimated wire loads, found 1.0 ns high
-at every corner and 2.25 ns low at ss_cold. The drawn slice's heavier data
-lines moved the low limit by one step.
+found limit: 1.25 ns (25 % above 1.0 ns) and 2.75 ns (10 % above 2.5 ns),
+unchanged by the replica timing. At 2.5 ns low the smallest differential at
+ss_cold is 113 mV. The stated pair was run at fn_sp_cold in the search (last
+line of the table above). At ss_cold and sn_fp_hot it is the clock bench
+itself, whose rows hold it in the full signoff run.
 
 Wire loads
 ----------
@@ -343,7 +345,10 @@ Offset sigma, 40 samples (mV)                 7.15        6.05
 
 The figures come from the column and offset benches with ``signoff sim`` at
 tt, with ``--schematic`` for the schematic column (the extracted sigma is
-from the full signoff run). The bitline differential falls by about a quarter
+from the full signoff run), on the chain-timed design before the replica
+column and before the first delay stage's well was moved. They were not run
+again for the replica-timed design, whose extracted figures are in the
+datasheet. The bitline differential falls by about a quarter
 because the selected bitline pair now carries the slice's ``dl`` and ``dlb``
 wiring, the coupling between them and 0.52 fF between each bitline and its
 complement, all of which the cell current must discharge. The same loss

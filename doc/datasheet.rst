@@ -13,7 +13,7 @@ It operates from 1.6 to 1.95 V and from 0 to 85 C. Every figure below names
 the run that made it and says whether it comes from the transistors with the
 extracted column slice, from the transistors on the schematic, or from the
 read path model. Unless a figure says otherwise, the run is the CI run
-(``bash .ci/run``) on a clean clone of commit cd0e292 on 2026-12-25, whose
+(``bash .ci/run``) on a clean clone of commit a47c548 on 2026-12-26, whose
 ``signoff run signoff/eldcol.toml`` the README quotes under Results, and the
 bench that printed it is named. The plots of access, of the model and of the
 failure probability were drawn from that run by
@@ -88,7 +88,7 @@ Minimum CLK low                  2.75 ns      clock bench, ss_cold and sn_fp_hot
 Minimum cycle                    4.0 ns       the two minimums together
 Setup of CE, WE, A, D            1.5 ns       before the CLK rise, clock bench, see below
 Hold of CE, WE, A, D             to CLK fall  every bench, see below
-Read access, CLK rise to Q       2.36 ns      array bench, worst of the five corners
+Read access, CLK rise to Q       2.62 ns      array bench, worst of the five corners
 ================================ ============ ===========================================
 
 Setup and hold are given as the conditions that were simulated, not as
@@ -118,25 +118,56 @@ specification's, and the last column gives the bench and the netlist.
 ===================================== ======== ======== ======== ========= ========== =========== =====================================
 Figure                                tt       ss_cold  ff_hot   sn_fp_hot fn_sp_cold Limit       Bench, netlist
 ===================================== ======== ======== ======== ========= ========== =========== =====================================
-Read access, CLK to Q (ns)            1.54     2.36     1.20     1.95      2.04       at most 4.0 array, extracted slice
-Bitline differential at sae (mV)      253      269      238      173       301        at least 90 column, extracted slice
-Smallest DL differential, array (mV)  268      278      253      180       312        at least 90 array, extracted slice
-Offset sigma, 40 samples (mV)         6.05     5.01     6.71     5.92      5.22       at most 10  offset, extracted slice
-Cell flip after wordline rise (ns)    0.359    0.475    0.342    0.539     0.386      at most 1.5 write, extracted slice
+Read access, CLK to Q (ns)            1.78     2.62     1.40     2.27      2.39       at most 4.0 array, extracted slice
+Bitline differential at sae (mV)      219      221      209      144       262        at least 90 column, extracted slice
+Smallest DL differential, array (mV)  209      222      219      152       287        at least 90 array, extracted slice
+Offset sigma, 40 samples (mV)         5.12     4.54     5.60     5.02      4.61       at most 10  offset, extracted slice
+Cell flip after wordline rise (ns)    0.351    0.465    0.335    0.526     0.383      at most 1.5 write, extracted slice
 Input-referred noise (uV rms)         1044     1108     1112     797       1680       1000,       noise, amplifier schematic
                                                                                       stretch
 Checkerboard bits read back           256      256      256      256       256        256         array, extracted slice
 ===================================== ======== ======== ======== ========= ========== =========== =====================================
 
-The read energy is 4.16 pJ per access at tt, averaged over the
+The read energy is 4.84 pJ per access at tt, averaged over the
 checkerboard's reads (array bench, extracted slice), against the
 specification's 3.0 pJ, so that row is not met and stands in signoff/pending
 with its figure. The bitline differential is the column bench's, one column
 read through the slice with the other 15 cells holding the opposite data as
-leakage. The offset mean less and plus three sigma is -16.1 to 20.2 mV at tt,
--13.8 to 16.3 mV at ss_cold and -14.4 to 16.9 mV at fn_sp_cold (offset
+leakage. The offset mean less and plus three sigma is -11.0 to 19.7 mV at tt,
+-10.2 to 17.0 mV at ss_cold and -10.5 to 17.2 mV at fn_sp_cold (offset
 bench, 40 samples). The noise is above its 1 mV stretch budget at four
 corners and stands in signoff/pending.
+
+The energy bench splits the read energy by kind of block, each through a
+0 V meter on its own supply in a copy of the macro's netlist, over eight
+checkerboard reads (energy bench, extracted slice). The parts add up to the
+macro's supply pin within 0.01 % at both corners.
+
+========================== ========== ==========
+Block kind                 tt (pJ)    ff_hot (pJ)
+========================== ========== ==========
+Column slices              2.00       2.25
+Control                    1.67       2.09
+Output latches and Q       0.50       0.68
+Row decoders               0.22       0.29
+Replica column             0.20       0.25
+Input latches              0.13       0.17
+Sense bias                 0.09       0.12
+Predecoders                0.05       0.07
+Array                      0.00       0.00
+Total                      4.85       5.92
+========================== ========== ==========
+
+In a scratch copy of the bench with a meter on each group, run at tt before
+the last changes to the precharge release and ``busy`` (4.84 pJ in all),
+most of the slices' share goes to the PMOS latches, which carry the tail current
+for the rest of the sense pulse once the amplifier has decided (0.78 pJ), to
+the output resets (0.59 pJ), the completion delays (0.36 pJ) and the
+precharge (0.24 pJ). The control block's largest parts are the ``sae``
+driver with its eight amplifiers (0.45 pJ), ``pcb`` (0.24 pJ), the latch
+enables (0.18 pJ) and ``wle`` (0.17 pJ). The read energy at the other corners
+is 3.69 pJ at ss_cold, 5.95 pJ at ff_hot, 3.71 pJ at sn_fp_hot and 3.73 pJ at
+fn_sp_cold (array bench).
 
 .. image:: access_corners.png
 
@@ -155,7 +186,7 @@ the wordline's own waveform until the sense enable, with parameters from block
 runs at the same corner that hold the extracted slice, and adds in quadrature
 the spread of the cell current, of the periphery's timing, the untrimmed
 offset and the noise estimate. It agrees with the transistors' column read on
-the differential at sense enable within 0.4 to 4.8 % (model bench, limit 15 %).
+the differential at sense enable within 0.1 to 6.3 % (model bench, limit 15 %).
 
 =========== ===================== ========== ======================== =========== ==========
 Corner      Differential, model   Spread of  log10 P, macro fails a   Model       Error (%)
@@ -163,11 +194,11 @@ Corner      Differential, model   Spread of  log10 P, macro fails a   Model     
             (mV)                  (mV)                                transistors
                                                                       (mV)
 =========== ===================== ========== ======================== =========== ==========
-tt          240 / 265 / 286       9.5        -92 / -116 / -137        265 / 253   4.8
-ss_cold     265 / 289 / 308       12.2       -83 / -100 / -115        265 / 269   1.6
-ff_hot      202 / 228 / 248       7.0        -90 / -117 / -140        248 / 238   4.1
-sn_fp_hot   173 / 201 / 218       6.4        -81 / -111 / -133        173 / 173   0.4
-fn_sp_cold  295 / 325 / 348       11.5       -73 / -90 / -105         295 / 301   1.9
+tt          203 / 225 / 242       9.2        -69 / -88 / -103         225 / 219   2.9
+ss_cold     221 / 243 / 259       12.2       -57 / -71 / -82          221 / 221   0.2
+ff_hot      179 / 203 / 222       7.1        -69 / -91 / -109         222 / 209   6.3
+sn_fp_hot   144 / 171 / 187       7.1        -49 / -71 / -85          144 / 144   0.1
+fn_sp_cold  267 / 284 / 298       14.2       -64 / -75 / -84          267 / 262   2.0
 =========== ===================== ========== ======================== =========== ==========
 
 The spread of the differential is at the corner's own supply. The error and
@@ -175,13 +206,14 @@ the model's own figure against the transistors are at the corner's own supply
 too, where the differential is the smaller of the column bench's two reads.
 
 The mismatch runs agree with the model. The column bench lost no read in 100
-fixed-seed samples at ss_cold, 100 at ss_cold and 85 C, and 20 each at
-fn_sp_cold and 1.95 V at 0 and 85 C. Over the 100 samples at ss_cold its
-differential spread by 13.7 mV (mean 269.6 mV, least 239.6 mV), against the
-model's 12.2 mV, and the offset bench's 40 samples gave an offset sigma of
-5.01 mV against the model's 5.46 mV (column and offset benches with
-mismatch, each sample's own run log). The model predicts no failure, and the
-runs see none. Its probabilities are Gaussian tails more than 18 sigma out,
+fixed-seed samples at each of the five corners, 100 at ss_cold and 85 C,
+and 20 each at fn_sp_cold and 1.95 V at 0 and 85 C. Over the 100 samples at
+ss_cold its differential spread by 11.5 mV (mean 221.5 mV, least 192.8 mV),
+against the model's 12.2 mV, and the offset bench's 40 samples gave an
+offset sigma of 4.54 mV against the model's 5.48 mV (column and offset
+benches with mismatch, each sample's own run log). The model predicts no
+failure, and the runs see none. Its probabilities are Gaussian tails more
+than 14 sigma out,
 which say that mismatch as the kit models it does not fail a read, not how
 often something else does. The 100 runs alone rule out only a rate of a few
 percent.

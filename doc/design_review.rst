@@ -7,8 +7,10 @@ was then reviewed in turn (third review). Each row gives the failing case, its
 severity, the fix or the reason for none, the test or run that covers it and
 its state. A state of met means that the covering rows pass in the full
 signoff run, on the drawn slice where the bench holds it, and what is still
-open is listed in ``signoff/pending``. Every figure in the tables is from the full signoff run
-that ``bash .ci/run`` made on a clean clone on 2026-12-25.
+open is listed in ``signoff/pending``. The states of the first three reviews
+were set by the full signoff run that ``bash .ci/run`` made on a clean clone on
+2026-12-25, and those of the review of the third landing by the run on a clean
+clone of commit a47c548 on 2026-12-26.
 
 First review
 ------------
@@ -288,7 +290,8 @@ replica-timed read, and are open here.
        corners. The crossings were run again on the final design with the
        drawn slice (corner runs).
      - sense_margin (column bench), ``make crossings``
-     - SENSE_MARGIN_STATE
+     - met at every corner, least 134 ps (sn_fp_hot) over 100 samples a
+       corner; every crossing run met its plain rows
    * - T3
      - serious
      - The nwell of the enable's first delay stage ended 0.5 um above the

@@ -302,6 +302,22 @@ Precharge started under a read in flight
    let the write wordline fall later. That pull-up is now 2 um, which gives
    113 mV (clock bench copies at ss_cold, CLK high 3.0 ns and low 2.5 ns).
 
+Precharge held off for good at start-up
+   ``busy`` was ``rdone`` and ``end_b`` alone. In one of the 500 mismatch
+   runs of the sense_margin row (tt, sample 61, CI run) the operating point
+   came up with ``rbl`` at 0.79 V, ``rdone`` high, the end latch clear and
+   no read latched, so ``busy`` held precharge and the input latches shut,
+   nothing could restore ``rbl``, and neither read of the run fired ``sae``.
+   ``busy`` now also needs ``rd``. Without a read latched it is low and
+   precharge restores ``rbl``, and with one latched ``sae`` fires and ends
+   the state. The same sample then read 227 mV with 188 ps of margin.
+
+Model timing deck ended before the slow corner's second read
+   The model's timing deck stopped at 9 ns, and at ss_cold the replica-timed
+   ``sae`` of its second read rises at about 9.1 ns, so the model bench
+   printed nothing there (CI run). The deck now runs to 11 ns, as the column
+   bench does.
+
 Sense enable runt under the read wordline
    ``sae`` waited for the delayed wordline enable ``wle_d`` to be low, but
    the replica trips before ``wle_d`` has risen at the start of a read, so
@@ -341,6 +357,15 @@ Runs sharing signoff's output folder
    the same folder, which signoff empties at the start of each run, and one
    of them read the other's half-written raw file. Scratch runs now each
    name a folder of their own with ``--out``.
+
+Model fault left without a figure
+   With the capture-to-end margin in the column bench, the planted fault
+   access_length_typo_model no longer failed model_differential: its reads
+   failed, the margin's measures found no capture, and the model bench, which
+   stops at any ngspice error, printed no figure at three of the five
+   corners (CI run of a47c548, SIGNOFF FAIL on that fault alone). The
+   model's copy of the column bench now leaves the margin out, since the
+   model is compared on the differential alone.
 
 Whole-macro runs beside CI out of memory
    A whole-macro run of ngspice takes about 2.1 GB. Four clock bench copies

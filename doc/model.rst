@@ -11,6 +11,13 @@ that set the model's parameters and the column read that the model is compared
 with, at the same corner and through the same header and netlist, so both see
 the kit's models of that corner and the drawn slice's extraction.
 
+The figures in the sections on results, mismatch runs and cost below are
+from the full signoff run of the chain-timed design on 2026-12-25 and were
+not measured again on the replica-timed design. Its model figures at the
+five corners (differentials, spreads, failure probabilities and agreement
+with the transistors) are in the datasheet, from the CI run on a clean clone
+of commit a47c548.
+
 Bitline development
 -------------------
 

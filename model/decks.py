@@ -391,10 +391,24 @@ def bench_body(path):
     return [line.replace("$ROOT", str(ROOT)) for line in lines[1:]]
 
 
+MARGIN_BLOCK = "* output latch capture to the end of each sense pulse"
+
+
 def column(header, netlist):
-    """The column bench itself, the transistor reference."""
+    """The column bench itself, the transistor reference.
+
+    The capture-to-end margin is left out: its measures fail whenever a read
+    fails, and the model is compared on the differential alone, which a read
+    that fails still prints.
+    """
     out = head("eldcol column bench inside the model bench", header, netlist)
-    out += bench_body(ROOT / "benches/column.sp")
+    body = bench_body(ROOT / "benches/column.sp")
+    if MARGIN_BLOCK not in body:
+        raise ValueError(f"benches/column.sp has no line '{MARGIN_BLOCK}'")
+    start = body.index(MARGIN_BLOCK)
+    stop = body.index("end", start)
+    body = body[:start] + body[stop + 1:]
+    out += [line for line in body if "sense_margin_ps" not in line]
     return "\n".join(out) + "\n"
 
 
