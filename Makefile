@@ -50,6 +50,11 @@ check: test
 crossings: $(STAMP) netlists
 	$(PYTHON) corners/crossings.py
 
+# mismatch rows at their full sample counts, outside CI; writes doc/corners.rst
+.PHONY: sweeps
+sweeps: $(STAMP) netlists layout
+	$(PYTHON) corners/sweeps.py
+
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -10,6 +10,21 @@ COLUMNS = 16
 BITS = 8
 READ_ROW = ROWS - 1
 
+# clock edges of the two reads (ns). The set input of the second read falls up to
+# 3.5 ns after its edge at ss_cold, so the run may go on 4.5 ns past it, and it
+# stops once that input has risen above and fallen below the levels here (V).
+FIRST_EDGE_NS = 1.0
+PERIOD_NS = 5.0
+SECOND_EDGE_NS = FIRST_EDGE_NS + PERIOD_NS
+STOP_NS = SECOND_EDGE_NS + 4.5
+SET_RISEN = 1.2
+SET_FALLEN = 0.4
+
+# each read's window, the latch input that a read asserts, and the latch node that
+# falls and the one that rises: a read of 0 asserts reset, a read of 1 set
+MARGIN_WINDOWS = [(FIRST_EDGE_NS, SECOND_EDGE_NS, "reset", "qa", "qb"),
+                  (SECOND_EDGE_NS, STOP_NS, "set", "qb", "qa")]
+
 # access junctions and gate overlap of the 15 unselected cells on a bitline of a
 # half-selected column, 0.21 fF each at tt from an ac run of one access device
 IDLE_CELLS_FF = 3
@@ -29,9 +44,10 @@ def control_path():
     out = []
     add = out.append
     add("* clock, and the column address that moves at the falling edge")
-    add("vclk clk_s 0 pulse(0 {vdd} 2.5n 20p 20p 2.48n 5n)")
+    add(f"vclk clk_s 0 pulse(0 {{vdd}} {FIRST_EDGE_NS:g}n 20p 20p {PERIOD_NS / 2 - 0.02:g}n {PERIOD_NS:g}n)")
     add("xbclk clk_s 0 0 vio vio clk sky130_fd_sc_hd__buf_4")
-    add("va0 a0_s 0 pwl(0 0 5n 0 5.02n {vdd})")
+    fall = FIRST_EDGE_NS + PERIOD_NS / 2
+    add(f"va0 a0_s 0 pwl(0 0 {fall:g}n 0 {fall + 0.02:g}n {{vdd}})")
     add("xba0 a0_s 0 0 vio vio a0 sky130_fd_sc_hd__buf_2")
     add("")
     add("* input latches, every one of the macro's on open and open_b; reads only")
@@ -59,7 +75,40 @@ def control_path():
     return out
 
 
-def deck():
+def margin_measures():
+    """Output latch capture to the fall of its own set or reset input, for both reads.
+
+    The latch has captured once both of its nodes have settled to within a tenth of
+    the supply of their new rails, and it must do so before the input that drives
+    it falls again after the amplifier's nodes are restored. A measure that fails
+    keeps its preset, so an edge that never comes gives a margin below any floor.
+    """
+    out = []
+    add = out.append
+    add("* output latch capture to the fall of its set or reset input, each read")
+    add("let v_low = 0.1*v(vdd)[0]")
+    add("let v_high = 0.9*v(vdd)[0]")
+    for read, (start, stop, input_node, falling, rising) in enumerate(MARGIN_WINDOWS):
+        window = f"from={start:g}n to={stop:g}n"
+        add(f"let t_fall{read} = 1")
+        add(f"let t_rise{read} = 1")
+        add(f"let t_input{read} = -1")
+        add(f"meas tran t_fall{read} when v(xout0.{falling})=v_low fall=1 {window}")
+        add(f"meas tran t_rise{read} when v(xout0.{rising})=v_high rise=1 {window}")
+        add(f"meas tran t_input{read} when v(xout0.{input_node})=vh fall=1 {window}")
+        add(f"let capture{read} = t_fall{read}")
+        add(f"if t_rise{read} > t_fall{read}")
+        add(f"  let capture{read} = t_rise{read}")
+        add("end")
+        add(f"let margin{read} = (t_input{read} - capture{read})*1e12")
+    add("let sense_margin_ps = margin0")
+    add("if margin1 < margin0")
+    add("  let sense_margin_ps = margin1")
+    add("end")
+    return out
+
+
+def deck(margin=True):
     macro = macro_generator()
     out = []
     add = out.append
@@ -109,10 +158,21 @@ def deck():
         add(".ic " + " ".join(conditions[start:start + 4]))
     add("")
 
-    add(".save v(clk) v(sae) v(dl0) v(dlb0) v(q0) v(vdd) v(bl0) v(blb0) v(bl1) v(blb1) v(wl) v(y0) v(yb0) v(rbl) v(wle) v(xout0.qa)")
-    add(".tran 50p 11n 0 20p")
+    add(".save v(clk) v(sae) v(dl0) v(dlb0) v(q0) v(vdd) v(bl0) v(blb0) v(bl1) v(blb1) v(wl) v(y0) v(yb0) v(rbl) v(wle) v(xout0.qa) v(xout0.qb) v(xout0.set) v(xout0.reset)")
+    add(f".tran 50p {STOP_NS:g}n 0 20p")
     add(".control")
-    add("run")
+    if margin:
+        add("* the run ends once the second read's set input has fallen")
+        add(f"stop when time > {SECOND_EDGE_NS:g}e-9")
+        add("run")
+        add("delete all")
+        add(f"stop when v(xout0.set) > {SET_RISEN:g}")
+        add("resume")
+        add("delete all")
+        add(f"stop when v(xout0.set) < {SET_FALLEN:g}")
+        add("resume")
+    else:
+        add("run")
     add("let vh = 0.5*v(vdd)[0]")
     add("")
     add("* differential at the amplifier's gates as sae crosses half supply")
@@ -130,12 +190,13 @@ def deck():
     add("end")
     add("")
     add("* read wordline peak")
-    add("meas tran wl_peak max v(wl) from=2.5n to=5n")
+    add(f"meas tran wl_peak max v(wl) from={FIRST_EDGE_NS:g}n to={FIRST_EDGE_NS + PERIOD_NS / 2:g}n")
     add("let wl_peak_pct = 100*wl_peak/v(vdd)[0]")
     add("")
-    add("* q sampled just before each next rising edge")
-    add("meas tran q_read0 find v(q0) at=7.4n")
-    add("meas tran q_read1 find v(q0) at=10.9n")
+    add("* q sampled just before the next rising edge, and at the end of the run")
+    add(f"meas tran q_read0 find v(q0) at={SECOND_EDGE_NS - 0.1:g}n")
+    add("let q_read1 = v(q0)[length(time) - 1]")
+    add('echo "q_read1 = $&q_read1"')
     add("let read_failures = 0")
     add("if q_read0 > vh")
     add("  let read_failures = read_failures + 1")
@@ -144,21 +205,13 @@ def deck():
     add("  let read_failures = read_failures + 1")
     add("end")
     add("")
-    add("* output latch capture to the end of each sense pulse")
-    add("meas tran t_end0 when v(sae)=vh fall=1")
-    add("meas tran t_end1 when v(sae)=vh fall=2")
-    add("meas tran t_qa0 when v(xout0.qa)=vh fall=1")
-    add("meas tran t_qa1 when v(xout0.qa)=vh rise=1")
-    add("let margin0 = (t_end0 - t_qa0)*1e12")
-    add("let margin1 = (t_end1 - t_qa1)*1e12")
-    add("let sense_margin_ps = margin0")
-    add("if margin1 < margin0")
-    add("  let sense_margin_ps = margin1")
-    add("end")
+    if margin:
+        out += margin_measures()
     add('echo "bl_diff_mv = $&bl_diff_mv"')
     add('echo "wl_peak_pct = $&wl_peak_pct"')
     add('echo "read_failures = $&read_failures"')
-    add('echo "sense_margin_ps = $&sense_margin_ps"')
+    if margin:
+        add('echo "sense_margin_ps = $&sense_margin_ps"')
     add("rusage time")
     add(".endc")
     add(".end")

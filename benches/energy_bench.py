@@ -29,6 +29,22 @@ KINDS = [
     ("xrep", "replica"),
 ]
 
+# kind of block by the cell that an instance holds. An instance whose name files it
+# under another kind than its cell's is refused, so a renamed or added block cannot
+# land in the wrong meter.
+CELL_KINDS = {
+    "input_latch": "input_latches",
+    "control": "control",
+    "sa_bias": "bias",
+    "predecoder": "predecoders",
+    "row_decoder": "row_decoders",
+    "array": "array",
+    "column_slice": "slices",
+    "write_driver": "write_drivers",
+    "output_latch": "output_latches",
+    "replica_column": "replica",
+}
+
 # one read to leave the preset state, then eight that each toggle all of Q. The count
 # is even because a read that raises Q costs the output latches about twice the
 # energy of one that lowers it.
@@ -53,6 +69,12 @@ def load(name, path):
 def kind_of(instance):
     matches = [(prefix, kind) for prefix, kind in KINDS if instance.lower().startswith(prefix)]
     return max(matches, key=lambda match: len(match[0]))[1] if matches else None
+
+
+def cell_of(tokens):
+    """The cell of an instance line: its last word that is not a parameter."""
+    words = [token for token in tokens[1:] if "=" not in token]
+    return words[-1].lower() if words else None
 
 
 def joined(lines):
@@ -85,6 +107,10 @@ def metered(lines, name="eldcol"):
             continue
         kind = kind_of(tokens[0]) if tokens[0].lower().startswith("x") else None
         if kind and "vdd" in tokens:
+            cell = cell_of(tokens)
+            if CELL_KINDS.get(cell) != kind:
+                raise NetlistError(f"{tokens[0]} holds {cell}, whose kind is {CELL_KINDS.get(cell)}, "
+                                   f"but its name files it under {kind}")
             tokens = [f"vdd_{kind}" if token == "vdd" else token for token in tokens]
             present.add(kind)
             line = " ".join(tokens)

@@ -82,8 +82,10 @@ buffer drives the pin. The pulse ends a fixed delay after ``sae`` (two
 control stages at L = 0.3 um and two at L = 0.35 um), and an end latch holds
 ``sae`` low until precharge has restored ``rbl``. The error budget (Replica
 bitline) gives the loop's timing and the differential it leaves at each
-corner, and the column bench's sense_margin row holds the time from the output
-latch's capture to the end of the pulse at 100 ps or more.
+corner. The output reset restores ``y`` and ``yb`` once ``sae`` falls, and the
+output latch's input (``set`` or ``reset``) then falls. The column bench's
+sense_margin rows hold the time from the output latch's capture (the later of
+its two nodes settled) to that fall at 100 ps or more.
 
 In a write ``sae`` stays low, ``wen`` rises with the clock and the write
 driver pulls ``dl`` or ``dlb`` to ground through the mux. The wordline and
@@ -159,7 +161,9 @@ Every figure in this section is from the macro with the drawn slice. Setup
 and hold are the conditions that the runs simulate, not characterised
 limits. The checkerboard and unique-word runs keep the plan's 5 ns cycle,
 2.5 ns high and 2.5 ns low. The clock bench runs the stated minimums, and
-its rows hold them at ss_cold and sn_fp_hot.
+its rows hold them at ss_cold and sn_fp_hot. Because the clock bench reads
+every unique word, CI runs it in place of the unique-word bench, which runs
+in the crossings and by ``make unique``.
 
 Clock bench
 ~~~~~~~~~~~

@@ -140,8 +140,12 @@ corners and stands in signoff/pending.
 
 The energy bench splits the read energy by kind of block, each through a
 0 V meter on its own supply in a copy of the macro's netlist, over eight
-checkerboard reads (energy bench, extracted slice). The parts add up to the
-macro's supply pin within 0.01 % at both corners.
+checkerboard reads (``make energy`` at tt and ff_hot, that is ``signoff sim
+signoff/eldcol.toml energy --corner CORNER``, extracted slice, run on
+2026-12-26 on the tree of the CI run above). The generator of that copy files
+each block under the kind of the cell it holds and refuses any other, which
+tests/test_energy_bench.py holds for every block of the macro. No row of CI
+runs this bench.
 
 ========================== ========== ==========
 Block kind                 tt (pJ)    ff_hot (pJ)
@@ -158,16 +162,10 @@ Array                      0.00       0.00
 Total                      4.85       5.92
 ========================== ========== ==========
 
-In a scratch copy of the bench with a meter on each group, run at tt before
-the last changes to the precharge release and ``busy`` (4.84 pJ in all),
-most of the slices' share goes to the PMOS latches, which carry the tail current
-for the rest of the sense pulse once the amplifier has decided (0.78 pJ), to
-the output resets (0.59 pJ), the completion delays (0.36 pJ) and the
-precharge (0.24 pJ). The control block's largest parts are the ``sae``
-driver with its eight amplifiers (0.45 pJ), ``pcb`` (0.24 pJ), the latch
-enables (0.18 pJ) and ``wle`` (0.17 pJ). The read energy at the other corners
-is 3.69 pJ at ss_cold, 5.95 pJ at ff_hot, 3.71 pJ at sn_fp_hot and 3.73 pJ at
-fn_sp_cold (array bench).
+The split within the slices and the control block (tail, latch, completion,
+precharge, the enables' drivers and loads) is not yet metered by a committed
+bench. The read energy at the other corners is 3.69 pJ at ss_cold, 5.95 pJ at
+ff_hot, 3.71 pJ at sn_fp_hot and 3.73 pJ at fn_sp_cold (array bench, CI run).
 
 .. image:: access_corners.png
 

@@ -129,8 +129,10 @@ Second review
      - A second whole-macro run writes 32 address-derived words, all
        different, in which no two bit positions carry the same sequence, and
        reads them back.
-     - unique_words (unique bench)
-     - met at tt
+     - clock_minimum_reads (clock bench, which reads the same words at the
+       stated minimum clock at ss_cold and sn_fp_hot); unique_words (unique
+       bench) in the crossings
+     - met
    * - R2
      - serious
      - The amplifier's low node stops at the pair's common source, near the
@@ -291,7 +293,8 @@ replica-timed read, and are open here.
        drawn slice (corner runs).
      - sense_margin (column bench), ``make crossings``
      - met at every corner, least 134 ps (sn_fp_hot) over 100 samples a
-       corner; every crossing run met its plain rows
+       corner in the CI run of 139ebec, on edges that the fourth review
+       corrected (F5); every crossing run met its plain rows
    * - T3
      - serious
      - The nwell of the enable's first delay stage ended 0.5 um above the
@@ -342,3 +345,74 @@ replica-timed read, and are open here.
      - Not yet made.
      - none yet
      - open
+
+Review of the fourth landing
+----------------------------
+
+The landing that made the read replica-timed was read by one reviewer, who
+also ran the column bench at two further conditions, repeated its CI run on a
+clean clone and ran random sequences at the stated minimum cycle. F1 and F2 are
+taken up with the amplifier and the read energy, and are open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 26 20 14
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - State
+   * - F1
+     - serious
+     - The read energy rose to 4.84 pJ at tt, and the conclusion that 3.0 pJ
+       is out of reach counted design choices (the tail conducting after the
+       decision, the PMOS latch sized to carry it, a completion delay in every
+       slice, the pulse end, the slice's wiring) as a floor.
+     - Not yet made. The design failures now say that the conclusion does not
+       hold. A node-by-node energy budget and an amplifier that draws no
+       current once it has decided come next.
+     - none yet
+     - open
+   * - F2
+     - moderate
+     - The replica trips before the real wordline is half up, so the
+       on-time follows gate delays and the differential spans 144 to 262 mV
+       over the corners.
+     - Not yet made.
+     - none yet
+     - open
+   * - F3
+     - moderate
+     - The energy_split row could not fail, because every block sits on a
+       metered port and the parts sum to the supply by Kirchhoff's law.
+     - The row is gone. The energy bench's generator refuses an instance whose
+       name files it under another kind than the cell it holds, or that no
+       kind claims, and tests hold every block of the macro to the meter of
+       its cell, with a misfiled and an unclaimed block that must fail.
+     - tests/test_energy_bench.py
+     - done
+   * - F4
+     - moderate
+     - The error budget quoted differentials that no recorded run gave, and
+       the datasheet and pending list a per-group energy split from a scratch
+       deck that was not kept.
+     - Every figure of the error budget names its run: the CI run, the
+       sweep, a named ``signoff sim`` command, or a scratch run with its
+       command form and the state of the design it ran on. The budget's
+       differentials and spread come from the CI run and the sweep. The
+       per-group split is gone from the datasheet and the pending list, and
+       the design failures say that its deck was not kept.
+     - the error budget's run forms, ``make sweeps``
+     - done
+   * - F5
+     - moderate
+     - sense_margin took the capture at ``qa`` crossing VDD/2 and the deadline
+       at ``sae`` falling, so a read of 0 captured one NOR delay early and the
+       deadline came before the output latch's input fell.
+     - Capture is now the later of ``qa`` and ``qb`` settling within a tenth
+       of the supply of its rail, and the deadline the fall of the read's own
+       latch input. A measure that finds no edge fails the row.
+     - sense_margin and tests/test_column_margin.py
+     - done

@@ -23,15 +23,27 @@ fixed delay after ``sae`` (Replica bitline).
 
 The amplifier is checked against the bitline differential at ``sae``, whose
 floor is the specification's 90 mV and whose design target is 150 mV at every
-corner. Every figure on this page names the run that made it. Runs are
-``signoff sim signoff/eldcol.toml BENCH --corner CORNER --samples 0 -j 1``,
-abbreviated here as BENCH at CORNER. The column and offset benches hold the
-drawn slice (Magic's extraction) with the other cells on their schematics, and
-the headroom and noise benches hold the amplifier on its schematic. The row
-sf, 1.95 V, 0 C is ``--corner fn_sp_cold --at vdd=1.95``. Scratch copies of a
-bench were run with ``signoff sim`` on a scratch configuration that includes
-signoff/eldcol.limits.toml and the same ``[library]`` and drawn slice as
-signoff/eldcol.toml.
+corner. Every figure on this page names the run that made it, in one of
+these forms:
+
+* BENCH at CORNER, CI run: the nominal run of a committed bench in the
+  clean-clone CI run of @CI@ that the README quotes.
+* BENCH at sf, 1.95 V, 0 C: ``signoff sim signoff/eldcol.toml BENCH --corner
+  fn_sp_cold --at vdd=1.95 --samples 0`` on the tree of that CI run,
+  2026-12-26.
+* Sweep: ``make sweeps`` on the tree of that CI run, with 100 mismatch samples
+  of the column bench and 40 of the offset bench at each corner of their rows
+  (doc/corners.rst, Mismatch sweeps).
+* Scratch run: a copy of a committed bench with measures or sources added,
+  run with ``signoff sim SCRATCH BENCH --corner CORNER --samples 0 -j 1`` on a
+  scratch configuration SCRATCH that includes signoff/eldcol.limits.toml and
+  the same ``[library]`` and drawn slice as signoff/eldcol.toml. The copies
+  are not committed. Where one is quoted, the text says what it added and on
+  which state of the design it ran.
+
+The column and offset benches hold the drawn slice (Magic's extraction) with
+the other cells on their schematics, and the headroom and noise benches hold
+the amplifier on its schematic.
 
 Pair equations
 --------------
@@ -81,8 +93,10 @@ are 1 / 0.15 um over 0.42 / 0.5 um, skewed to trip high.
 The pair's gate capacitance on ``dl`` (operating-point cgg of the two fingers)
 is 1.9 fF while ``sae`` is low, which is the load during bitline development,
 and 9.4 fF in the balanced sensing state with the tail conducting. The bias
-diode carries 9.7 uA. These figures are from a scratch copy of the headroom
-deck at tt, with one more amplifier whose ``sae`` is tied low.
+diode carries 9.7 uA. These figures are from a scratch run of the headroom
+deck at tt, with one more amplifier whose ``sae`` is tied low and
+operating-point prints of the pair's cgg, on the replica-timed design before
+the ``sae`` runt fix (the amplifier and bias are the same today).
 
 Operating points
 ----------------
@@ -92,9 +106,9 @@ nodes of one amplifier so that its operating point is the balanced, metastable
 one, with both inputs at VDD and ``sae`` high. A 0 V source holds that
 amplifier's ``sae_late`` low, so the operating point is the sensing phase, with
 the completion latch off. Seven more amplifiers share the bias. The table gives
-what the bench prints (headroom at each corner). Because ``sae_late`` is held,
-the delay stages do not enter the operating point, and every figure equals the
-one printed with the second delay stage at L = 0.8 um.
+what the bench prints (headroom at each corner, CI run, and headroom at sf,
+1.95 V, 0 C). Because ``sae_late`` is held, the delay stages do not enter the
+operating point.
 
 =============== =========== ======== =============== ========== =============== ================ ================= =============
 Corner          I_tail (uA) V_S (mV) \|V_GS,p\| (mV) V_t,n (mV) ICM margin (mV) Tail margin (mV) Switch drop (mV)  vbias (mV)
@@ -124,22 +138,26 @@ further once ``sae_late`` has risen, and only for what is left of the sense
 pulse. The levels that the output latch sees are therefore those at the end of
 a real pulse from the control block.
 
-They were measured in a scratch copy of the column bench, which reads a 0 and
+They were measured in a scratch run of the column bench, which reads a 0 and
 then a 1 through the replica-timed control and the drawn slice, with measures
 added for ``y0``, ``yb0``, the pair's common source (``xslice0.xsa_cs`` in the
-extraction) and ``sae_late`` (``xslice0.xsa_sae_late``). The levels are taken
+extraction) and ``sae_late`` (``xslice0.xsa_sae_late``), on the replica-timed
+design before the ``sae`` runt fix and the precharge release's four-device
+stack, with the first clock edge at 2.5 ns. The levels are taken
 as ``sae`` falls through 0.9 VDD, the end of the pulse. The bench and the copy
 use a 20 ps step ceiling. The trip points (input equal to output) are from a
-scratch deck of one output latch, a DC sweep of ``set_b`` with ``reset_b`` at
-VDD, run with signoff at each corner. The ``reset_b`` inverter is equal. The
+scratch run of one output latch, a DC sweep of ``set_b`` with ``reset_b`` at
+VDD, at each corner. The ``reset_b`` inverter is equal. The
 lead is the time from the low node crossing the trip point to the end of the
 pulse, from the same copy given each corner's trip point (``--at trip=``).
+The lead is not the ``sense_margin_ps`` of the column bench, which runs from
+the output latch's capture to the fall of its own input (Benches, in the
+design failures, "Capture-to-end margin taken on the wrong edges").
 
 The table gives the read of 1, in which ``y0`` falls. Its low node is 2 to
 20 mV higher than in the read of 0. Its capture is also the later one, because
 setting the output latch passes through both NOR gates and resetting it
-through one, and it sets the column bench's ``sense_margin_ps`` at every
-corner. The read of 0 has the shorter lead, by 12 to 31 ps, which is given
+through one. The read of 0 has the shorter lead, by 12 to 31 ps, which is given
 beside. The high nodes of the two reads differ by 17 mV at most.
 
 =============== ========= =========== ======== ========== ========= =========== ========= ========== =========
@@ -171,7 +189,7 @@ node is already down to 146 mV at fn_sp_cold and 549 mV at ff_hot. The low
 node ends at least 592 mV below the trip point (fn_sp_cold) and the high node
 at least 592 mV above it (sn_fp_hot). The copy and the column bench read
 correctly at every corner (``read_failures`` = 0). At sf, 1.95 V, 0 C the copy
-prints ``bl_diff_mv`` = 282.3 mV and ``sense_margin_ps`` = 193 ps.
+printed ``bl_diff_mv`` = 282.3 mV.
 
 Resolution and sense enable
 ---------------------------
@@ -179,13 +197,14 @@ Resolution and sense enable
 The headroom bench prints the time from ``sae`` at VDD/2 to the falling node at
 0.6 VDD with a 90 mV input (``t_resolve_ns``) and the ``vbias`` kick, the
 largest excursion of ``vbias`` from its level before ``sae`` while the eight
-tails switch. The completion delay is the time from ``sae`` to ``sae_late`` of
-the same amplifier, both at VDD/2. It was measured in the scratch copy of the
-column bench (replica-timed control, drawn slice), where the sense pulse is
-also measured between its crossings of VDD/2, and in a scratch copy of the
-headroom deck that measures ``sae_late`` of an amplifier reading 90 mV
-(schematic, ``sae`` from a kit buffer). The two reads of the column copy agree
-to 2 ps in both figures.
+tails switch (headroom at each corner, CI run, and at sf, 1.95 V, 0 C). The
+completion delay is the time from ``sae`` to ``sae_late`` of
+the same amplifier, both at VDD/2. It was measured in the scratch run of the
+column bench above (replica-timed control, drawn slice, before the ``sae``
+runt fix), where the sense pulse is also measured between its crossings of
+VDD/2, and in a scratch run of the headroom deck that measures ``sae_late`` of
+an amplifier reading 90 mV (schematic, ``sae`` from a kit buffer). The two
+reads of the column copy agree to 2 ps in both figures.
 
 =============== ================ ===================== ===================== ============== ===============
 Corner          t_resolve (ns)   Completion delay,     Completion delay,     Sense pulse    vbias kick (mV)
@@ -231,14 +250,15 @@ a side give sigma(Delta V_t) = 5.3 mV across the pair. The pfet_01v8 term is
 5.856 mV um / sqrt(W L), so the 4 / 0.15 um PMOS latch has sigma(Delta V_t) =
 10.7 mV, and the 1 / 0.5 um completion pair 10.1 mV.
 
-The sensitivities were measured in a scratch copy of the offset deck whose
+The sensitivities were measured in a scratch run of the offset deck whose
 slice is the drawn slice's extraction with a source in series with the gate of
 one PMOS latch device (xm3) and, separately, of one completion-pair device
 (xm10), run at +10 and -10 mV (``--at vos3=0.01``, ``--at vos3=-0.01``, and
-the same for ``vos10``). The table gives half the difference between the two
-runs. A positive source lowers the offset for both devices. The copy without a
+the same for ``vos10``), on the design before the ``sae`` runt fix, whose
+amplifier and slice are today's. The table gives half the difference between
+the two runs. A positive source lowers the offset for both devices. The copy without a
 source prints the offset bench's own nominal offset to the last digit (2.93 mV
-at tt and 1.95 mV at fn_sp_cold, offset at each corner). Each term is the
+at tt and 1.95 mV at fn_sp_cold, offset at each corner, CI run). Each term is the
 sensitivity times the device pair's sigma(Delta V_t), and the estimate adds the
 two terms in quadrature to the pair's 5.3 mV.
 
@@ -268,19 +288,20 @@ ff_hot          40      5.60       5.40                   -8.27         16.66
 sn_fp_hot       40      5.02       3.94                   -8.60         13.05
 =============== ======= ========== ========= ============ ============= =============
 
-The statistics are from the offset bench with 40 samples at each corner
-(``--samples 40`` in place of ``--samples 0``, which runs the samples of every
-offset row at that corner), and the nominal figures from offset at tt and
-fn_sp_cold, all run for this page on the drawn slice with the second delay
-stage at L = 0.35 um and the first stage's nwell clear of the pair. The sigma
-meets the specification's 10 mV limit and the 6 mV stretch goal at every
-corner. The earlier full signoff run, made before that nwell was moved, gave
-6.05 mV at tt and 6.71 mV at ff_hot with means of 1.2 to 3.0 mV. The mean of
+The statistics are from the offset bench with 40 samples at each corner, at
+tt, ss_cold and fn_sp_cold in the CI run (the locked offset rows) and at
+ff_hot and sn_fp_hot in the sweep, where CI runs 20. The nominal figures are
+offset at tt and fn_sp_cold, CI run. All hold the drawn slice with the second
+delay stage at L = 0.35 um and the first stage's nwell clear of the pair. The
+sigma meets the specification's 10 mV limit and the 6 mV stretch goal at
+every corner. An earlier full signoff run, made before that nwell was moved,
+gave 6.05 mV at tt and 6.71 mV at ff_hot with means of 1.2 to 3.0 mV. The mean of
 3.4 to 5.4 mV and the nominal 2.9 mV at tt come from the drawn slice's
 remaining asymmetry (Architecture, Column slice layout). On the schematic the
 nominal offset is 0.02 mV at tt and the sigma 7.15 mV (offset bench, signoff
-sim with ``--schematic``), because the shorter delay lets the completion
-pair's mismatch enter earlier.
+sim with ``--schematic``, 40 samples, run once before the nwell was moved and
+not repeated since), because the shorter delay lets the completion pair's
+mismatch enter earlier.
 
 Noise
 -----
@@ -298,11 +319,11 @@ analysis and its devices are silent in transient.
 ========== =========== ========== =========== ===================
 Corner     tau (ns)    Band (MHz) vn (uV rms) Run
 ========== =========== ========== =========== ===================
-tt         0.246       1015       1044        full signoff run
-ss_cold    0.417       599        1108        full signoff run
-ff_hot     0.187       1335       1112        full signoff run
-sn_fp_hot  0.370       675        797         full signoff run
-fn_sp_cold 0.304       822        1680        full signoff run
+tt         0.246       1015       1044        noise at tt, CI run
+ss_cold    0.417       599        1108        noise, CI run
+ff_hot     0.187       1335       1112        noise, CI run
+sn_fp_hot  0.370       675        797         noise, CI run
+fn_sp_cold 0.304       822        1680        noise, CI run
 ========== =========== ========== =========== ===================
 
 The estimate exceeds the 1 mV rms budget at every corner but sn_fp_hot, and
@@ -310,7 +331,8 @@ most at fn_sp_cold, where the pair is deepest in triode at the balanced point
 and the gain ahead of the latch is lowest. The second delay stage at
 L = 0.35 um brings the completion latch in earlier, which shortens the
 measured resolution time and widens every band: with L = 0.8 um the figures
-were 789 uV rms at tt and 1470 uV rms at fn_sp_cold. In a scratch copy of the noise deck at fn_sp_cold with a
+were 789 uV rms at tt and 1470 uV rms at fn_sp_cold. In a scratch run of the noise deck at fn_sp_cold,
+made with the second delay stage at L = 0.8 um, with a
 contribution summary and the 735 MHz band of tt's resolution time that the
 deck then fixed at every corner (1.57 mV rms in all), the four pair fingers gave
 1.23 mV rms, the PMOS latch 0.92 mV rms and the two 5 kOhm source resistances
@@ -365,15 +387,16 @@ I_cell is the DC current of one replica cell reading a 0 into a bitline held
 at VDD with its wordline at VDD. The trip points are the input-equals-output
 points of a DC sweep of ``rbl`` into the ``wle`` gate (``clk`` and ``ce`` high,
 ``we`` low, through the control block) and into the detector inverter. Both
-come from a scratch deck run with signoff at each corner. C_BL and C_RBL are
+come from a scratch run of a DC deck at each corner. C_BL and C_RBL are
 effective figures, the charge drawn through the access devices divided by the
 line's fall: for C_BL the reading cell over the wordline pulse, and for C_RBL
 the eight replica cells from the replica wordline's rise to the ``wle`` trip.
-They come from a scratch copy of each corner's column run that saves the
+They come from a scratch run of each corner's column bench that saves the
 access devices' currents, in the read of 1, whose bitline ``blb1`` has a
-neighbour on each side. C_RBL is 0.95 to 1.14 times C_BL.
+neighbour on each side, on the design before the ``sae`` runt fix and the
+precharge release's four-device stack. C_RBL is 0.95 to 1.14 times C_BL.
 
-The same copy gives the timing of the loop. The wordline times are taken at
+The same scratch run gives the timing of the loop. The wordline times are taken at
 VDD/2, and the trip where ``rbl`` crosses V_trip.
 
 ============ =========== ========== =========== ========= ============ ============= ============= ===============
@@ -440,7 +463,7 @@ sigma(V_trip) on a slope of k I_cell / C_RBL, 14 mV/ps at tt and 7.5 mV/ps at
 sn_fp_hot. The detector's threshold does not set the on-time, because ``sae``
 waits for the delayed wordline enable, which follows the wordline's fall. The
 sigmas are from the scratch DC deck above with 100 mismatch samples
-(``--samples 100``) at tt and sn_fp_hot.
+(``--samples 100``) at tt and sn_fp_hot, a scratch run.
 
 =========== ============== =============== ================ ============== ============== ===============
 Corner      sigma(I_cell)  sigma(I_cell)   sigma(V_trip),   sigma,         t_rep, cells   t_rep, ``wle``
@@ -453,16 +476,16 @@ sn_fp_hot   0.55           1.85            7.7              26.6           0.6  
 
 Together they move the on-time by 0.7 ps at tt and 1.2 ps at sn_fp_hot, 0.3 %
 and 0.4 % of it, one sigma. The on-time's spread comes from the loop instead.
-The column bench with 100 mismatch samples at sn_fp_hot (a scratch
-configuration that holds benches/column.sp unchanged under a single row,
-``--samples 100``) prints ``bl_diff_mv`` of 148.8 mV mean, 6.61 mV sigma and
-126.1 mV at the least, with no read failure. The two reads' differentials
-have a sigma of 4.0 % (read of 0) and 4.4 % (read of 1) of their means and a
-correlation of 0.66 between them. What they share is the wordline's on-time,
-set by the replica, the loop and the wordline's path. The shared part has a
-sigma of 3.4 %, and the replica's own part is about a tenth of that. The rest,
-2.1 % and 2.8 %, is each read's own cell and column, against 1.85 % for one
-cell's read current.
+The column bench with 100 mismatch samples at sn_fp_hot (sweep) prints
+``bl_diff_mv`` of 143.6 mV mean, 6.95 mV sigma and 126.2 mV at the least, with
+no read failure. The two reads' differentials, taken from ``true_read`` and
+``comp_read`` in each sample's log of the same sweep, have a sigma of 4.5 %
+(read of 0, 166.6 mV mean) and 4.8 % (read of 1, 143.6 mV mean) of their means
+and a correlation of 0.62 between them. What they share is the wordline's
+on-time, set by the replica, the loop and the wordline's path. The shared part
+has a sigma of 3.7 %, and the replica's own part is about a tenth of that. The
+rest, 2.6 % and 3.2 %, is each read's own cell and column, against 1.85 % for
+one cell's read current.
 
 Budget against the bitline differential
 ---------------------------------------
@@ -476,8 +499,8 @@ Leakage of 15 unselected cells, ff_hot             5 mV           5 mV
 Coupling from the neighbour column and kickback    10 mV          10 mV
 Sum                                                64.1 mV        81 mV + mean
 Cell-current mismatch, -3 sigma                    33 %           33 %
-On-time mismatch, -3 sigma (sn_fp_hot)             10 %           none
-Required differential, sum / (1 - 0.33 - 0.10)     112 mV         121 mV
+On-time mismatch, -3 sigma (sn_fp_hot)             11 %           none
+Required differential, sum / (1 - 0.33 - 0.11)     114 mV         121 mV
 ================================================== ============== ============
 
 The offset and noise terms are measured here. The worst offset term falls at
@@ -489,34 +512,37 @@ before the sum is divided. The leakage, coupling and cell-current terms are
 the plan's. One cell's read current has a sigma of 1.6 % at tt and 1.85 % at
 sn_fp_hot (Replica bitline), so the plan's 33 % is about six times the kit's
 -3 sigma. The required
-differential of 112 mV is above the specification's 90 mV floor and below the
+differential of 114 mV is above the specification's 90 mV floor and below the
 150 mV design target. The noise term is 4.1 mV over the plan's and the offset
 term 21 mV under it.
 
 The column bench prints the smaller of the two reads' differentials at the
 amplifier's gates as ``sae`` crosses VDD/2 (``bl_diff_mv``, column at each
-corner, run for this page).
+corner, CI run). The sweep gives its spread over 100 mismatch samples at each
+corner.
 
-=============== ================== ================== =================
-Corner          bl_diff_mv (mV)    Required (mV)      Ratio
-=============== ================== ================== =================
-tt              227.7              112                2.0
-ss_cold         228.4              112                2.0
-ff_hot          215.4              112                1.9
-sn_fp_hot       149.9              112                1.3
-fn_sp_cold      269.9              112                2.4
-=============== ================== ================== =================
+=============== =============== =========== =========== =========== =======
+Corner          bl_diff_mv (mV) Sweep mean  Sweep sigma Sweep least Ratio
+                                (mV)        (mV)        (mV)
+=============== =============== =========== =========== =========== =======
+tt              219.1           219.3       8.96        196.7       1.9
+ss_cold         221.4           221.5       11.53       192.8       1.9
+ff_hot          208.5           208.6       6.85        192.0       1.8
+sn_fp_hot       143.6           143.6       6.95        126.2       1.3
+fn_sp_cold      261.7           261.9       13.34       229.4       2.3
+=============== =============== =========== =========== =========== =======
 
-The differential exceeds the required one at every corner, by the least at
+The ratio is the nominal differential over the required 114 mV. The
+differential exceeds the required one at every corner, by the least at
 sn_fp_hot, and it meets the 150 mV target at every corner but sn_fp_hot,
-where it is 0.1 mV short. In the 100 mismatch samples at sn_fp_hot the
-smallest is 126.1 mV, still above the required 112 mV. The replica-timed
-control gives 150 to 270 mV over the five corners, against 173 to 301 mV with
-the former 13-stage chain (column at each corner, full signoff run). The array
-run prints the same measure over every read of the checkerboard
-(``dl_diff_min_mv``, array at each corner, run for this page), 147.9 mV at
-sn_fp_hot, 2.1 mV short of the target, and 212 to 287 mV at the other
-corners. Every array run read all 256 bits correctly.
+where it is 6.4 mV short. In the 100 mismatch samples at sn_fp_hot the
+smallest is 126.2       mV, still above the required 114 mV. The replica-timed
+control gives 144 to 262 mV over the five corners, against 173 to 301 mV with
+the former 13-stage chain (column at each corner, CI run of cd0e292). The
+array run prints the same measure over every read of the checkerboard
+(``dl_diff_min_mv``, array at each corner, CI run), @ARRAY_SN@ mV at
+sn_fp_hot and @ARRAY_REST@ mV at the other corners. Every array run read all
+256 bits correctly.
 
 Not run
 -------
@@ -537,7 +563,8 @@ The following were not run for the current circuit.
 * The pair's gate capacitance and the bias diode's current under Sizes, which
   do not depend on the delay stages.
 * The replica's loop timing at sf, 1.95 V, 0 C, and with mismatch. The
-  replica's share of the on-time's spread is estimated from the DC sigmas, and
-  the column bench's 100 mismatch samples were run at sn_fp_hot alone, not at
-  the other corners of the sense_margin row.
+  replica's share of the on-time's spread is estimated from the DC sigmas.
+  The split of the two reads' spread into a shared and an own part was
+  computed at sn_fp_hot alone, although the sweep holds 100 samples at every
+  corner.
 * A replica whose trip comes after the real wordline is up.

@@ -208,7 +208,8 @@ Read energy above the limit
    against 0.48 ns, because it ends a fixed delay after ``sae`` that must
    cover the output latch's capture at sn_fp_hot with 100 ps to spare. A
    scratch copy of the bench with a meter on each group of the control block
-   and of the slices put 0.45 pJ in the ``sae`` driver and its load, 0.24 in
+   and of the slices (its deck was not kept, so these group figures cannot be
+   run again, and the datasheet no longer quotes them) put 0.45 pJ in the ``sae`` driver and its load, 0.24 in
    ``pcb``, 0.18 in the latch enables and 0.17 in ``wle``, and in the slices
    0.67 pJ in the PMOS latches (the tail current for the rest of the pulse
    once the amplifier has decided), 0.59 in the output resets (the low node
@@ -244,6 +245,14 @@ Read energy above the limit
    the control block come to about 3.4 pJ before the bitlines, decoders,
    replica and Q are counted (the scratch split above). The row stays
    pending with 4.84 pJ.
+
+   That conclusion does not hold. The design review of the fourth landing
+   counts about 1.2 pJ of the 3.4 pJ as design choices rather than a floor:
+   the tail conducting after the decision, a PMOS latch sized to carry it,
+   a completion delay in every slice, a pulse end set by the slowest
+   capture, and the slice's wiring. None of those structures was changed in
+   attempts 7 to 9. The read energy is next taken up with a node-by-node
+   budget and an amplifier that draws no current once it has decided.
 
 Replica timing
 --------------
@@ -405,6 +414,42 @@ Noise band fixed at the typical corner
    estimate moved from 1.57 to 1.47 mV rms at fn_sp_cold, from 1.27 to
    1.04 mV rms at ss_cold and from 778 to 889 uV rms at ff_hot (noise bench
    at each corner), and stays over the 1 mV budget at the first two.
+
+CI past its time
+   The clean-clone CI run of 139ebec took 17,594 CPU s in make check, 53.7
+   minutes on 8 cores and about 2.4 hours on 2. Two thirds of it was the
+   column bench's 645 runs, 500 of them the capture margin's 100 samples at
+   each of five corners, each run about 10 to 19 s with the 20 ps step
+   ceiling. The project's own mismatch rows now take the samples that their
+   spread in ``make sweeps`` justifies (10 a corner, where the margin's mean
+   is 15 sigma or more above its floor), the locked rows keep theirs, a
+   column run stops once the second read's latch input has fallen, the
+   unique-word bench's words are read by the clock bench, the energy bench
+   runs by hand, and the model fault reruns the model at one corner.
+
+Capture-to-end margin taken on the wrong edges
+   The column bench took the output latch's capture where ``qa`` crossed
+   VDD/2 and the deadline where ``sae`` fell through VDD/2. In a read of 0
+   ``reset`` pulls ``qa`` down directly, before the NOR latch holds, so that
+   capture was one NOR delay early. The latch's input (``set`` or
+   ``reset``) falls only once the output reset has restored ``y`` or
+   ``yb``, well after ``sae``, so that deadline was early too. The margin
+   now runs from the later of ``qa`` and ``qb`` settling within a tenth of
+   the supply of its rail to the fall of the read's own latch input, and a
+   measure that finds no edge keeps a preset that puts the margin far below
+   its floor (tests/test_column_margin.py). At tt the same run gives 539 ps
+   against 201 ps on the old edges.
+
+Column run too short for the new deadline
+   With the deadline at the latch input's fall, the second read's ``set``
+   fell at 10.99 ns at ss_cold in a run that stopped at 11 ns, and with a
+   50 ps step ceiling it fell after the stop, so the measure found nothing.
+   The two reads now start 1.5 ns earlier (first clock edge at 1 ns) and the
+   run goes on 4.5 ns past the second edge. The circuit has settled by 1 ns:
+   with both starts ``bl_diff_mv`` is the same to 0.01 mV and the margin to
+   0.01 ps at tt, ss_cold and sn_fp_hot (column at each corner, nominal),
+   and at ff_hot and fn_sp_cold the new start gives 208.54 and 261.73 mV,
+   as the CI run of 139ebec (209 and 262 mV).
 
 Column slice layout
 -------------------

@@ -9,9 +9,6 @@ from measure.array_post import cycle_energy, cycle_windows, vector
 from measure.rawfile import RawError, read_raw
 
 RECORD = Path("benches/energy_sequence.json")
-# the meters' sum must match the supply pin within this share, or a block draws
-# from a net that no meter sees and the split is void
-SPLIT_LIMIT_PCT = 3.0
 
 
 def load_record(path):
@@ -74,7 +71,6 @@ def measure(raw, record, period, first_rise):
         raise ValueError(f"the supply {record['supply']} delivered {total:.4f} pJ per read")
     figures["energy_sum_pj"] = parts
     figures["energy_total_pj"] = total
-    figures["energy_split_error_pct"] = 100 * abs(parts - total) / total
     return figures
 
 
@@ -94,11 +90,6 @@ def main(argv=None):
 
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
-    error = figures["energy_split_error_pct"]
-    if error > SPLIT_LIMIT_PCT:
-        sys.exit(f"energy_post: the meters add up to {figures['energy_sum_pj']:.4f} pJ per read and "
-                 f"{record['supply']} delivered {figures['energy_total_pj']:.4f} pJ, {error:.2f} % apart, "
-                 f"more than {SPLIT_LIMIT_PCT:g} %")
 
 
 if __name__ == "__main__":

@@ -9,6 +9,24 @@ import numpy as np
 from . import bitline
 
 ROOT = Path(__file__).resolve().parent.parent
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, ROOT / path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def macro_generator():
+    return load("eldcol_netlist", "spice/eldcol.py")
+
+
+def column_bench():
+    return load("column_bench", "benches/column_bench.py")
+
+
+COLUMN = column_bench()
 ROWS = 16
 COLUMNS = 16
 READ_ROW = ROWS - 1
@@ -16,8 +34,8 @@ READ_ROW = ROWS - 1
 # reads of the column bench: column, the side that the selected cell pulls down,
 # the side that the 15 cells of opposite data leak from, and the clock edge
 READS = {
-    "read0": {"column": 0, "falling": "bl", "leaking": "blb", "edge": 2.5e-9},
-    "read1": {"column": 1, "falling": "blb", "leaking": "bl", "edge": 7.5e-9},
+    "read0": {"column": 0, "falling": "bl", "leaking": "blb", "edge": 1e-9 * COLUMN.FIRST_EDGE_NS},
+    "read1": {"column": 1, "falling": "blb", "leaking": "bl", "edge": 1e-9 * COLUMN.SECOND_EDGE_NS},
 }
 
 NODES = bitline.NODES
@@ -35,23 +53,8 @@ AC_FREQUENCY = 1e6
 WORDLINE_LEVELS = 19
 
 # timing run, stop and step ceiling
-TIMING_STOP = 11e-9
+TIMING_STOP = READS["read1"]["edge"] + 3.5e-9
 TIMING_STEP = 20e-12
-
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, ROOT / path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def macro_generator():
-    return load("eldcol_netlist", "spice/eldcol.py")
-
-
-def column_bench():
-    return load("column_bench", "benches/column_bench.py")
 
 
 def head(title, header, netlist):
@@ -391,9 +394,6 @@ def bench_body(path):
     return [line.replace("$ROOT", str(ROOT)) for line in lines[1:]]
 
 
-MARGIN_BLOCK = "* output latch capture to the end of each sense pulse"
-
-
 def column(header, netlist):
     """The column bench itself, the transistor reference.
 
@@ -402,13 +402,7 @@ def column(header, netlist):
     that fails still prints.
     """
     out = head("eldcol column bench inside the model bench", header, netlist)
-    body = bench_body(ROOT / "benches/column.sp")
-    if MARGIN_BLOCK not in body:
-        raise ValueError(f"benches/column.sp has no line '{MARGIN_BLOCK}'")
-    start = body.index(MARGIN_BLOCK)
-    stop = body.index("end", start)
-    body = body[:start] + body[stop + 1:]
-    out += [line for line in body if "sense_margin_ps" not in line]
+    out += column_bench().deck(margin=False).splitlines()[1:]
     return "\n".join(out) + "\n"
 
 

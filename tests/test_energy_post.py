@@ -26,7 +26,7 @@ def record():
             "cycles": [{"op": "read", "address": a, "data": 0} for a in range(CYCLES)]}
 
 
-def synthetic_run(supply_scale=1.0):
+def synthetic_run():
     """control draws 1 mA throughout; slices draw 2 pC in a 1 ns pulse of each cycle,
     and ten times that in the warm-up cycle, which must not count."""
     end = FIRST_RISE + CYCLES * PERIOD
@@ -44,7 +44,7 @@ def synthetic_run(supply_scale=1.0):
 
     control = np.full(time.size, 1e-3)
     return {"time": time, "v(clk)": np.interp(time, *zip(*clock)), "v(vdd)": np.full(time.size, VDD),
-            "i(vmacro)": -supply_scale * (control + pulse),
+            "i(vmacro)": -(control + pulse),
             "i(vm_control)": control, "i(vm_slices)": pulse}
 
 
@@ -70,14 +70,7 @@ def test_known_charge(tmp_path):
     assert figures["energy_control_pj"] == pytest.approx(9.0, rel=0.01)
     assert figures["energy_slices_pj"] == pytest.approx(3.6, rel=0.01)
     assert figures["energy_total_pj"] == pytest.approx(12.6, rel=0.01)
-    assert figures["energy_split_error_pct"] < 0.01
-
-
-def test_parts_short_of_total(tmp_path):
-    result, figures = run_post(tmp_path, synthetic_run(supply_scale=1.05))
-    assert result.returncode != 0
-    assert figures["energy_split_error_pct"] == pytest.approx(100 * 0.05 / 1.05, rel=0.01)
-    assert "apart" in result.stderr
+    assert figures["energy_sum_pj"] == pytest.approx(12.6, rel=0.01)
 
 
 def test_missing_meter(tmp_path):

@@ -176,10 +176,14 @@ make check    # the tests, the slice's layout, the controller's simulation image
 Both install the Python packages that the project imports (requirements.txt).
 `make BENCH CORNER=ss_cold` runs one bench at one corner, for BENCH in array,
 unique, clock, column, offset, write, headroom, noise, energy, cosim, bist, flow
-and model. `make layout` writes the slice's GDS to build/layout/, `make layout-plot`
-draws doc/column_slice.png from it, `make rtl` compiles the self-test
-controller for the co-simulation, and `make crossings` runs the benches at the
-crossing corners outside CI and rewrites the table in doc/corners.rst.
+and model. The unique and energy benches are not run by CI: the clock bench
+reads the same unique words at the stated minimum clock, and the energy bench's
+split is recorded in the datasheet. `make layout` writes the slice's GDS to
+build/layout/, `make layout-plot` draws doc/column_slice.png from it, `make rtl`
+compiles the self-test controller for the co-simulation, `make sweeps` runs the
+mismatch rows at their full sample counts and `make crossings` runs the benches
+at the crossing corners, both outside CI, and each rewrites its part of
+doc/corners.rst.
 `make netlists` types out the generated netlists again (spice/array.spice,
 spice/eldcol.spice, and the array, unique-word, clock, co-simulation, column
 and energy benches, with the energy bench's copy of the macro that has a supply
