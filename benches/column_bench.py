@@ -108,6 +108,27 @@ def margin_measures():
     return out
 
 
+def run_until_set_falls():
+    """Control lines that run the transient until the second read's set input has
+    risen and fallen again, or to its stop."""
+    # A resume after the run has reached its end starts a new run, so the last
+    # stop is set only while the run is still paused.
+    return [
+        "* the run ends once the second read's set input has fallen",
+        f"stop when time > {SECOND_EDGE_NS:g}e-9",
+        "run",
+        "delete all",
+        f"stop when v(xout0.set) > {SET_RISEN:g}",
+        "resume",
+        "delete all",
+        f"if time[length(time) - 1] < {STOP_NS - 0.001:g}e-9",
+        f"  stop when v(xout0.set) < {SET_FALLEN:g}",
+        "  resume",
+        "  delete all",
+        "end",
+    ]
+
+
 def deck(margin=True):
     macro = macro_generator()
     out = []
@@ -162,15 +183,7 @@ def deck(margin=True):
     add(f".tran 50p {STOP_NS:g}n 0 20p")
     add(".control")
     if margin:
-        add("* the run ends once the second read's set input has fallen")
-        add(f"stop when time > {SECOND_EDGE_NS:g}e-9")
-        add("run")
-        add("delete all")
-        add(f"stop when v(xout0.set) > {SET_RISEN:g}")
-        add("resume")
-        add("delete all")
-        add(f"stop when v(xout0.set) < {SET_FALLEN:g}")
-        add("resume")
+        out += run_until_set_falls()
     else:
         add("run")
     add("let vh = 0.5*v(vdd)[0]")

@@ -421,11 +421,12 @@ CI past its time
    column bench's 645 runs, 500 of them the capture margin's 100 samples at
    each of five corners, each run about 10 to 19 s with the 20 ps step
    ceiling. The project's own mismatch rows now take the samples that their
-   spread in ``make sweeps`` justifies (10 a corner, where the margin's mean
+   spread in ``make sweeps`` justifies (5 a corner, where the margin's mean
    is 15 sigma or more above its floor), the locked rows keep theirs, a
    column run stops once the second read's latch input has fallen, the
    unique-word bench's words are read by the clock bench, the energy bench
-   runs by hand, and the model fault reruns the model at one corner.
+   runs by hand, and the model and column faults rerun their benches at one
+   corner.
 
 Capture-to-end margin taken on the wrong edges
    The column bench took the output latch's capture where ``qa`` crossed

@@ -112,3 +112,52 @@ def test_input_that_never_falls_fails(tmp_path):
     nodes["set"] = (0, [ramp(8.0, 8.02, True)])
     figures, log = margin(tmp_path, nodes)
     assert figures.get("sense_margin_ps", 0) < -1e9, log
+
+
+def run_until(tmp_path, set_edges):
+    """Where the column bench's run stops, on a set input of known edges."""
+    bench = column_bench()
+    lines = [
+        "column bench run end on known edges",
+        f"vsupply vdd 0 {VDD}",
+        "xout0 edges",
+        ".subckt edges",
+        source("set", 0, set_edges),
+        "rset set 0 1meg",
+        ".ends",
+        f".tran 10p {bench.STOP_NS:g}n 0 20p",
+        ".control",
+        *bench.run_until_set_falls(),
+        "let t_end = time[length(time) - 1]",
+        "let supply = v(vdd)[0]",
+        'echo "t_end_ns = $&t_end"',
+        'echo "supply = $&supply"',
+        ".endc",
+        ".end",
+    ]
+    (tmp_path / "run.sp").write_text("\n".join(lines) + "\n")
+    single = os.environ | {"OMP_NUM_THREADS": "1"}
+    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, env=single, capture_output=True, text=True,
+                         timeout=120)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.MULTILINE))
+    return {name: float(value) for name, value in figures.items()}, run.stdout + run.stderr
+
+
+def test_run_ends_after_the_second_set_falls(tmp_path):
+    figures, log = run_until(tmp_path, [ramp(7.0, 7.1, True), ramp(8.0, 8.1, False)])
+    # the set input passes 0.4 V on its way down at 8.078 ns
+    assert 8.07e-9 < figures.get("t_end_ns", 0) < 8.12e-9, log
+    assert figures.get("supply") == VDD, log
+
+
+def test_run_goes_to_its_stop_when_set_never_rises(tmp_path):
+    figures, log = run_until(tmp_path, [])
+    assert figures.get("t_end_ns") == pytest.approx(column_bench().STOP_NS * 1e-9, rel=1e-6), log
+    # no second run of a single point was started
+    assert figures.get("supply") == VDD and "indexing a scalar" not in log, log
+
+
+def test_set_in_the_first_read_does_not_end_the_run(tmp_path):
+    figures, log = run_until(tmp_path, [ramp(2.0, 2.1, True), ramp(3.0, 3.1, False),
+                                        ramp(7.0, 7.1, True), ramp(8.0, 8.1, False)])
+    assert 8.07e-9 < figures.get("t_end_ns", 0) < 8.12e-9, log
