@@ -32,9 +32,18 @@ def source(name, start_level, edges):
     return f"v{name} {name} 0 pwl({text})"
 
 
+def ngspice_figures(folder, name, lines):
+    """The figures that a deck echoes as 'name = value', and its log."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    (folder / name).write_text("\n".join(lines) + "\n")
+    single = os.environ | {"OMP_NUM_THREADS": "1"}
+    run = subprocess.run(["ngspice", "-b", name], cwd=folder, env=single, capture_output=True, text=True, timeout=120)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.MULTILINE))
+    return {key: float(value) for key, value in figures.items()}, run.stdout + run.stderr
+
+
 def margin(tmp_path, nodes):
     """sense_margin_ps of the column bench's measures on output latch nodes of known edges."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
     lines = [
         "column bench margin measures on known edges",
         f"vsupply vdd 0 {VDD}",
@@ -54,12 +63,7 @@ def margin(tmp_path, nodes):
         ".endc",
         ".end",
     ]
-    (tmp_path / "margin.sp").write_text("\n".join(lines) + "\n")
-    single = os.environ | {"OMP_NUM_THREADS": "1"}
-    run = subprocess.run(["ngspice", "-b", "margin.sp"], cwd=tmp_path, env=single, capture_output=True, text=True,
-                         timeout=120)
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.MULTILINE))
-    return {name: float(value) for name, value in figures.items()}, run.stdout + run.stderr
+    return ngspice_figures(tmp_path, "margin.sp", lines)
 
 
 # A read of 0 asserts reset, qa falls first and qb rises after it. A read of 1
@@ -135,12 +139,7 @@ def run_until(tmp_path, set_edges):
         ".endc",
         ".end",
     ]
-    (tmp_path / "run.sp").write_text("\n".join(lines) + "\n")
-    single = os.environ | {"OMP_NUM_THREADS": "1"}
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, env=single, capture_output=True, text=True,
-                         timeout=120)
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.MULTILINE))
-    return {name: float(value) for name, value in figures.items()}, run.stdout + run.stderr
+    return ngspice_figures(tmp_path, "run.sp", lines)
 
 
 def test_run_ends_after_the_second_set_falls(tmp_path):
