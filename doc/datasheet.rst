@@ -13,7 +13,7 @@ It operates from 1.6 to 1.95 V and from 0 to 85 C. Every figure below names
 the run that made it and says whether it comes from the transistors with the
 extracted column slice, from the transistors on the schematic, or from the
 read path model. Unless a figure says otherwise, the run is the CI run
-(``bash .ci/run``) on a clean clone of commit a47c548 on 2026-12-26, whose
+(``bash .ci/run``) on a clean clone of commit 5cb6005 on 2026-12-26, whose
 ``signoff run signoff/eldcol.toml`` the README quotes under Results, and the
 bench that printed it is named. The plots of access, of the model and of the
 failure probability were drawn from that run by
@@ -121,12 +121,20 @@ Figure                                tt       ss_cold  ff_hot   sn_fp_hot fn_sp
 Read access, CLK to Q (ns)            1.78     2.62     1.40     2.27      2.39       at most 4.0 array, extracted slice
 Bitline differential at sae (mV)      219      221      209      144       262        at least 90 column, extracted slice
 Smallest DL differential, array (mV)  209      222      219      152       287        at least 90 array, extracted slice
-Offset sigma, 40 samples (mV)         5.12     4.54     5.60     5.02      4.61       at most 10  offset, extracted slice
+Offset sigma, 40 samples (mV)         5.12     4.54     5.60     5.02      4.61       at most 10  offset, extracted slice (a)
 Cell flip after wordline rise (ns)    0.351    0.465    0.335    0.526     0.383      at most 1.5 write, extracted slice
 Input-referred noise (uV rms)         1044     1108     1112     797       1680       1000,       noise, amplifier schematic
                                                                                       stretch
 Checkerboard bits read back           256      256      256      256       256        256         array, extracted slice
 ===================================== ======== ======== ======== ========= ========== =========== =====================================
+
+(a) At ff_hot and sn_fp_hot the 40 samples are those of ``make sweeps`` (Runs
+outside CI), because CI runs 20 there (4.72 and 4.14 mV in the CI run).
+
+The capture margin of the output latch, from its capture to the fall of its
+own set or reset input, is at least 399 ps in CI's samples (ff_hot) and at
+least 377 ps over the sweep's 100 samples a corner (column bench, extracted
+slice), against a floor of 100 ps.
 
 The read energy is 4.84 pJ per access at tt, averaged over the
 checkerboard's reads (array bench, extracted slice), against the
@@ -205,7 +213,8 @@ too, where the differential is the smaller of the column bench's two reads.
 
 The mismatch runs agree with the model. The column bench lost no read in 100
 fixed-seed samples at each of the five corners, 100 at ss_cold and 85 C,
-and 20 each at fn_sp_cold and 1.95 V at 0 and 85 C. Over the 100 samples at
+and 100 each at fn_sp_cold and 1.95 V at 0 and 85 C (``make sweeps``, Runs
+outside CI, with the same seeds as CI's first samples). Over the 100 samples at
 ss_cold its differential spread by 11.5 mV (mean 221.5 mV, least 192.8 mV),
 against the model's 12.2 mV, and the offset bench's 40 samples gave an
 offset sigma of 4.54 mV against the model's 5.48 mV (column and offset

@@ -27,7 +27,7 @@ corner. Every figure on this page names the run that made it, in one of
 these forms:
 
 * BENCH at CORNER, CI run: the nominal run of a committed bench in the
-  clean-clone CI run of @CI@ that the README quotes.
+  clean-clone CI run of 5cb6005 that the README quotes.
 * BENCH at sf, 1.95 V, 0 C: ``signoff sim signoff/eldcol.toml BENCH --corner
   fn_sp_cold --at vdd=1.95 --samples 0`` on the tree of that CI run,
   2026-12-26.
@@ -540,8 +540,8 @@ smallest is 126.2       mV, still above the required 114 mV. The replica-timed
 control gives 144 to 262 mV over the five corners, against 173 to 301 mV with
 the former 13-stage chain (column at each corner, CI run of cd0e292). The
 array run prints the same measure over every read of the checkerboard
-(``dl_diff_min_mv``, array at each corner, CI run), @ARRAY_SN@ mV at
-sn_fp_hot and @ARRAY_REST@ mV at the other corners. Every array run read all
+(``dl_diff_min_mv``, array at each corner, CI run), 152.5 mV at
+sn_fp_hot and 208.6 to 287.2 mV at the other corners. Every array run read all
 256 bits correctly.
 
 Not run

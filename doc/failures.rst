@@ -426,7 +426,8 @@ CI past its time
    column run stops once the second read's latch input has fallen, the
    unique-word bench's words are read by the clock bench, the energy bench
    runs by hand, and the model and column faults rerun their benches at one
-   corner.
+   corner. make check then took 7,611 CPU s and 23.9 minutes on 8 cores (CI
+   run of 5cb6005).
 
 Capture-to-end margin taken on the wrong edges
    The column bench took the output latch's capture where ``qa`` crossed

@@ -16,7 +16,7 @@ from the full signoff run of the chain-timed design on 2026-12-25 and were
 not measured again on the replica-timed design. Its model figures at the
 five corners (differentials, spreads, failure probabilities and agreement
 with the transistors) are in the datasheet, from the CI run on a clean clone
-of commit a47c548.
+of commit 5cb6005.
 
 Bitline development
 -------------------

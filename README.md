@@ -44,10 +44,10 @@ doc/failures.rst.
 
 The table joins the spec/table.md files that `signoff run signoff/eldcol.toml`
 and `signoff run signoff/column_slice.toml` wrote when `bash .ci/run` ran on a
-clean clone of commit a47c548 on 2026-12-26 (the CI run that the datasheet
-quotes). The Netlist column says what each figure was
-simulated on. Every bench that holds the column slice (array, unique, clock,
-column, offset, write, cosim and the model bench) simulates Magic's
+clean clone of commit 5cb6005 on 2026-12-26, with ../shared beside it and an
+empty HOME (the CI run that the datasheet quotes). The Netlist column says what
+each figure was simulated on. Every bench that holds the column slice (array,
+clock, column, offset, write, cosim and the model bench) simulates Magic's
 capacitance extraction of the drawn slice, with the rest of the macro on its
 schematic and estimated wire loads. The headroom and noise benches hold the
 amplifier alone and stay on its schematic. The bist bench runs the self-test
@@ -58,15 +58,10 @@ schematic, which is why signoff's own table for the macro labels them "on
 the schematic" and its note names the schematic cells. .ci/run checks each
 run deck of the macro's run for the extracted slice (measure.slice_source).
 Rows that are not met stand in signoff/pending with their reasons. The macro's
-configuration ended SIGNOFF FAIL: its only failing row was the read energy,
-which is pending, and four of its five planted faults were caught. The fifth,
-access_length_typo_model, left the model bench without a figure rather than
-with a failing one, because the model's copy of the column bench stopped at
-the capture-to-end margin's measures of a read that had failed. The model's
-copy now leaves those measures out (a later commit), and CI has not been run
-again since, so the macro is not signed off. The slice's own configuration passed DRC
-(KLayout and Magic), LVS, extraction, its offset row and its layout fault,
-with a last line of SIGNOFF PASS.
+configuration ended SIGNOFF OPEN: its only failing binding row is the read
+energy, which is pending, and all five of its planted faults were caught. The
+slice's own configuration passed DRC (KLayout and Magic), LVS, extraction, its
+offset row and its layout fault, with a last line of SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -74,7 +69,7 @@ with a last line of SIGNOFF PASS.
 | Checkerboard written over its inverse and read back, whole macro, every corner | at least 256 | 256 | bits | tt | 256 | 256 | met on the schematic | extracted slice |
 | Read access, clock to valid output, whole macro with the extracted slice | at most 4 | 2.6216 | ns | ss_cold | 1.3985 | 2.6216 | met on the schematic | extracted slice |
 | Sense offset sigma, untrimmed, extracted slice | at most 10 | 5.1214 | mV | tt, sigma of 40 samples | 4.5437 | 5.1214 | met on the schematic | extracted slice |
-| Bitline differential at sense enable, with unselected-cell leakage, transistors | at least 90 | 143.58 | mV | sn_fp_hot | 143.58 | 261.73 | met on the schematic | extracted slice |
+| Bitline differential at sense enable, with unselected-cell leakage, transistors | at least 90 | 143.58 | mV | sn_fp_hot | 143.58 | 261.72 | met on the schematic | extracted slice |
 | Read failures in 100 mismatch runs at 1.6 V and the slow corner, one column, transistors | at most 0 | 0 | reads | ss_cold sample 1 | 0 | 0 | met on the schematic | extracted slice |
 | Cell flip after wordline rise, transistors | at most 1.5 | 0.52555 | ns | sn_fp_hot | 0.33505 | 0.52555 | met on the schematic | extracted slice |
 | Read energy per access, transistors | at most 3 | 4.839 | pJ | tt | 4.839 | 4.839 | missed on the schematic | extracted slice |
@@ -86,18 +81,19 @@ with a last line of SIGNOFF PASS.
 | Routing and antenna violations after the OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met | sky130hd flow |
 | Worst setup slack at the slow and fast corners with a 5 % derate | at least 0 | 0.1016 | ns | tt | 0.1016 | 0.1016 | met | sky130hd flow |
 | Worst hold slack at the slow and fast corners with a 5 % derate | at least 0 | 0.1706 | ns | tt | 0.1706 | 0.1706 | met | sky130hd flow |
-| 32 address-derived words, all different, written over their inverse and read back, whole macro | at least 256 | 256 | bits | tt | 256 | 256 | met on the schematic | extracted slice |
-| Output latch capture to the end of the sense pulse, smaller of a read of 0 and of 1, 100 mismatch runs, one column, transistors | at least 100 | 134.33 | ps | sn_fp_hot sample 46 | 134.33 | 331.74 | met on the schematic | extracted slice |
-| Read failures with mismatch at sf, 1.95 V, 0 and 85 C, one column, transistors | at most 0 | 0 | reads | fn_sp_cold temp=0 vdd=1.95 sample 1 | 0 | 0 | met on the schematic | extracted slice |
+| Output latch capture (the later of its two nodes settled) to the fall of its set or reset input, smaller of a read of 0 and of 1, 5 mismatch runs, one column, transistors | at least 100 | 399.47 | ps | ff_hot sample 2 | 399.47 | 919.2 | met on the schematic | extracted slice |
+| Output latch capture to the fall of its set or reset input at ss_cold, 100 mismatch runs, one column, transistors | at least 100 | 709.52 | ps | ss_cold sample 70 | 709.52 | 939.25 | met on the schematic | extracted slice |
+| Read failures with mismatch at sf, 1.95 V, 0 and 85 C, 5 runs at each, one column, transistors | at most 0 | 0 | reads | fn_sp_cold temp=0 vdd=1.95 sample 1 | 0 | 0 | met on the schematic | extracted slice |
+| Output latch capture to the fall of its set or reset input at sf, 1.95 V, 0 and 85 C, one column, transistors | at least 100 | 495.05 | ps | fn_sp_cold temp=0 vdd=1.95 sample 2 | 495.05 | 549.72 | met on the schematic | extracted slice |
 | Read energy per access at every corner, checkerboard, whole macro, transistors | at most 3 | 5.9537 | pJ | ff_hot | 3.6918 | 5.9537 | missed on the schematic (stretch) | extracted slice |
-| Read energy split by block kind, parts against the macro's supply pin | at most 3 | 0 | % | tt | 0 | 0 | met on the schematic | extracted slice |
 | Pair's upper input common-mode margin with the inputs at the precharge level, from operating points | at least 0 | -212.38 | mV | fn_sp_cold | -212.38 | 118.79 | missed on the schematic (stretch) | amplifier schematic |
 | Tail current source's V_DS less V_DSAT, from operating points | at least 0 | 378.07 | mV | ss_cold | 378.07 | 677.97 | met on the schematic (stretch) | amplifier schematic |
 | Amplifier input-referred noise, a .noise estimate in the balanced state | at most 1000 | 1680 | uV rms | fn_sp_cold | 796.53 | 1680 | missed on the schematic (stretch) | amplifier schematic |
-| Read failures in 100 mismatch runs at ss, 1.6 V and 85 C, one column, transistors | at most 0 | 0 | reads | ss_cold temp=85 sample 1 | 0 | 0 | met on the schematic | extracted slice |
+| Read failures in 5 mismatch runs at ss, 1.6 V and 85 C, one column, transistors | at most 0 | 0 | reads | ss_cold temp=85 sample 1 | 0 | 0 | met on the schematic | extracted slice |
+| Output latch capture to the fall of its set or reset input at ss, 1.6 V and 85 C, one column, transistors | at least 100 | 732.77 | ps | ss_cold temp=85 sample 2 | 732.77 | 822.07 | met on the schematic | extracted slice |
 | Output latch errors (a dip of the held value, a wrong or a double toggle) with 90 mV on the amplifier, transistors | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic | amplifier schematic |
 | Sense offset, mean less and plus three sigma, untrimmed, within half the plan's 60 mV six-sigma offset term (Sense amplifier error budget, Budget against the bitline differential, offset line) | at least -30, at most 30 | 19.683 | mV | tt, 3sigma of 40 samples | -11.046 | 19.683 | met on the schematic | extracted slice |
-| Sense offset sigma with mismatch at ff_hot and sn_fp_hot, untrimmed | at most 10 | 5.5972 | mV | ff_hot, sigma of 40 samples | 5.0226 | 5.5972 | met on the schematic | extracted slice |
+| Sense offset sigma with mismatch at ff_hot and sn_fp_hot, 20 samples, untrimmed | at most 10 | 4.717 | mV | ff_hot, sigma of 20 samples | 4.137 | 4.717 | met on the schematic | extracted slice |
 | Writes of the far cell (a 1, then a 0) that crossed within their own cycle and held the value written, transistors | at least 2 | 2 | writes | tt | 2 | 2 | met on the schematic | extracted slice |
 | Smallest data-line differential at sae over every read of the checkerboard, signed towards the stored value, whole macro, held to the specification's floor for the bitline differential | at least 90 | 152.47 | mV | sn_fp_hot | 152.47 | 287.2 | met on the schematic | extracted slice |
 | Lowest peak of the selected wordline in a read of the checkerboard, as a share of VDD, whole macro. A faster wordline timer once left the macro's read wordlines at 1.08 to 1.20 V at the slow corners while the column bench passed, so the macro's own read wordline must reach near full swing, as it does in the column bench | at least 90 | 93.036 | % | ff_hot | 93.036 | 96.229 | met on the schematic | extracted slice |
@@ -108,46 +104,52 @@ with a last line of SIGNOFF PASS.
 | Self-test controller's fail flag after the physical checkerboard on the whole macro, co-simulated | at most 0 | 0 | flag | tt | 0 | 0 | met on the schematic | extracted slice, Icarus |
 | Bits of Q that the self-test controller compared in the co-simulated checkerboard | at least 256 | 256 | bits | tt | 256 | 256 | met on the schematic | extracted slice, Icarus |
 | Model's bitline differential at sense enable, smaller of the column bench's two reads, held to the specification's floor | at least 90 | 143.76 | mV | sn_fp_hot | 143.76 | 267.02 | met on the schematic | model, extracted slice |
-| Sense offset sigma of the extracted slice alone, untrimmed | at most 10 | 5.5752 | mV | ff_hot, sigma of 40 samples | 4.5373 | 5.5752 | met | extracted slice |
+| Model's bitline differential at sense enable at the weakest corner, smaller of the column bench's two reads, held to the specification's floor | at least 90 | 143.76 | mV | sn_fp_hot | 143.76 | 143.76 | met on the schematic | model, extracted slice |
+| Bitline differential at sense enable at the weakest corner, with unselected-cell leakage, transistors | at least 90 | 143.58 | mV | sn_fp_hot | 143.58 | 143.58 | met on the schematic | extracted slice |
+| Sense offset sigma of the extracted slice alone, 10 samples, untrimmed | at most 10 | 4.2151 | mV | ff_hot, sigma of 10 samples | 3.6337 | 4.2151 | met | extracted slice |
 
-The checkerboard gave 256 of 256 bits at every corner. Its per-corner figures, from
-the same run, with the least capture-to-end margin of the column bench's 100
-mismatch samples at each corner:
+The checkerboard gave 256 of 256 bits at every corner. Its per-corner figures,
+from the same run, with the least capture margin of the output latch (capture
+to the fall of its own input) over the column bench's mismatch samples in that
+run:
 
-| Corner | Access (ns) | Read energy (pJ) | Largest bitline drop (mV) | Least capture-to-end margin, 100 samples (ps) |
-|---|---|---|---|---|
-| tt | 1.78 | 4.84 | 555 | 144 |
-| ss_cold | 2.62 | 3.69 | 628 | 147 |
-| ff_hot | 1.40 | 5.95 | 598 | 147 |
-| sn_fp_hot | 2.27 | 3.71 | 386 | 134 |
-| fn_sp_cold | 2.39 | 3.73 | 812 | 189 |
+| Corner | Access (ns) | Read energy (pJ) | Largest bitline drop (mV) | Least capture margin (ps) | Samples |
+|---|---|---|---|---|---|
+| tt | 1.78 | 4.84 | 555 | 500 | 5 |
+| ss_cold | 2.62 | 3.69 | 628 | 710 | 100 |
+| ff_hot | 1.40 | 5.95 | 598 | 399 | 5 |
+| sn_fp_hot | 2.27 | 3.71 | 386 | 542 | 5 |
+| fn_sp_cold | 2.39 | 3.73 | 812 | 803 | 5 |
 
-The specification sets read energy at tt only. CPU time of each bench in the same
-run, one ngspice thread a run:
+The specification sets read energy at tt only. The mismatch rows of the
+project's own run the samples that their spread in `make sweeps` justifies;
+the sweep's 100 samples a corner and their statistics are in doc/corners.rst,
+and .ci/run prints the count, mean and sigma of every figure over CI's own
+samples. CPU time of each bench in the same run, one ngspice thread a run:
 
 | Configuration and bench | Runs | CPU s | Longest run, s |
 |---|---|---|---|
-| column_slice offset | 120 | 409 | 5.0 |
-| eldcol array | 5 | 2303 | 521 |
-| eldcol bist | 1 | 2.2 | 2.2 |
-| eldcol clock | 2 | 904 | 454 |
-| eldcol column | 645 | 11975 | 38.5 |
-| eldcol cosim | 1 | 456 | 456 |
-| eldcol energy | 2 | 212 | 112 |
-| eldcol flow | 1 | 93 | 93 |
-| eldcol headroom | 5 | 6.8 | 1.7 |
-| eldcol model | 5 | 776 | 166 |
-| eldcol noise | 5 | 4.5 | 1.1 |
-| eldcol offset | 200 | 611 | 4.3 |
-| eldcol unique | 1 | 676 | 676 |
-| eldcol write | 5 | 3.5 | 0.8 |
+| column_slice offset | 30 | 84 | 3.2 |
+| eldcol array | 5 | 2066 | 458 |
+| eldcol bist | 1 | 2.5 | 2.5 |
+| eldcol clock | 2 | 889 | 472 |
+| eldcol column | 140 | 1801 | 21.4 |
+| eldcol cosim | 1 | 403 | 403 |
+| eldcol flow | 1 | 101 | 101 |
+| eldcol headroom | 5 | 4.2 | 0.9 |
+| eldcol model | 5 | 820 | 167 |
+| eldcol noise | 5 | 4.1 | 1.0 |
+| eldcol offset | 160 | 430 | 3.3 |
+| eldcol write | 5 | 4.0 | 0.8 |
+| total | | 6607 | |
 
 The figures are ngspice's analysis time for a deck, which leaves out loading
 the kit's models, and the whole CPU time that a command bench (bist, flow,
-model) reports. The flow runs on two threads. `signoff run` used 18838 s of
-user CPU and 3620 s of wall time on the macro's configuration, with its fault
-runs, and the whole of `make check` 19463 s of user CPU and 3746 s of wall
-time on 8 cores.
+model) reports. The flow runs on two threads. `signoff run` used 7,389 s of
+CPU (7,167 user and 222 system) and 1,372 s of wall time on the macro's
+configuration, with its fault runs, and the whole of `make check` 7,611 s of
+CPU (7,381 user and 229 system) and 1,432 s (23.9 minutes) of wall time on 8
+cores.
 
 ![array bench at tt](doc/array_tt.png)
 
