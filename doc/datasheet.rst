@@ -150,7 +150,8 @@ The energy bench splits the read energy by kind of block, each through a
 0 V meter on its own supply in a copy of the macro's netlist, over eight
 checkerboard reads (``make energy`` at tt and ff_hot, that is ``signoff sim
 signoff/eldcol.toml energy --corner CORNER``, extracted slice, run on
-2026-12-26 on the tree of the CI run above). The generator of that copy files
+2026-12-26 on a tree whose macro netlist and energy deck are those of the CI
+run above). The generator of that copy files
 each block under the kind of the cell it holds and refuses any other, which
 tests/test_energy_bench.py holds for every block of the macro. No row of CI
 runs this bench.

@@ -29,11 +29,12 @@ these forms:
 * BENCH at CORNER, CI run: the nominal run of a committed bench in the
   clean-clone CI run of 5cb6005 that the README quotes.
 * BENCH at sf, 1.95 V, 0 C: ``signoff sim signoff/eldcol.toml BENCH --corner
-  fn_sp_cold --at vdd=1.95 --samples 0`` on the tree of that CI run,
-  2026-12-26.
-* Sweep: ``make sweeps`` on the tree of that CI run, with 100 mismatch samples
-  of the column bench and 40 of the offset bench at each corner of their rows
-  (doc/corners.rst, Mismatch sweeps).
+  fn_sp_cold --at vdd=1.95 --samples 0`` on 2026-12-26, on a tree whose
+  headroom bench and amplifier are those of the CI run.
+* Sweep: ``make sweeps`` on 2026-12-26, with 100 mismatch samples of the
+  column bench and 40 of the offset bench at each corner of their rows
+  (doc/corners.rst, Mismatch sweeps, which says how its tree differs from the
+  CI run's).
 * Scratch run: a copy of a committed bench with measures or sources added,
   run with ``signoff sim SCRATCH BENCH --corner CORNER --samples 0 -j 1`` on a
   scratch configuration SCRATCH that includes signoff/eldcol.limits.toml and
