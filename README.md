@@ -36,9 +36,9 @@ the wire loads, the March C- self-test controller (rtl/eldcol_bist.sv, with its
 bench, flow and co-simulation) and the places where the design departs from
 its plan are in doc/architecture.rst. The read path model (model/) is
 described in doc/model.rst, the sense amplifier's error budget in
-doc/error_budget.rst, the reviews in doc/design_review.rst, the runs at the
-crossing corners in doc/corners.rst and the failures met on the way in
-doc/failures.rst.
+doc/error_budget.rst, the reviews in doc/design_review.rst, the mismatch
+sweeps and the runs at the crossing corners in doc/corners.rst and the
+failures met on the way in doc/failures.rst.
 
 ## Results
 
