@@ -291,7 +291,9 @@ Read path model                model/ (Python)
 
 The behavioural view takes CE, WE, A and D at the rising edge. A read makes
 the bits of Q that change unknown from 1.20 ns after the rise and gives the
-word at 2.36 ns, the shortest and longest read access of the corners above
-(parameters ``ACCESS_MIN`` and ``ACCESS_MAX``). Unknown inputs at a sampled
+word at 2.36 ns (parameters ``ACCESS_MIN`` and ``ACCESS_MAX``). These are the
+shortest and longest read access of the chain-timed design. The replica-timed
+read of the table above gives 1.40 to 2.62 ns, and the view's parameters have
+not been brought to it. Unknown inputs at a sampled
 edge make unknown what they may touch. The view does not check the clock's
 high and low times, setup or hold.
