@@ -149,7 +149,10 @@ model) reports. The flow runs on two threads. `signoff run` used 7,389 s of
 CPU (7,167 user and 222 system) and 1,372 s of wall time on the macro's
 configuration, with its fault runs, and the whole of `make check` 7,611 s of
 CPU (7,381 user and 229 system) and 1,432 s (23.9 minutes) of wall time on 8
-cores.
+cores. The same `bash .ci/run` on a clean clone of 6ca1cf8 (5cb6005 with
+documents only) held to two of those cores by `taskset -c 0,1` exited 0 with
+the same verdicts, and its `make check` took 8,522 s of CPU (8,303 user and
+219 system) and 4,558 s (76 minutes) of wall time.
 
 ![array bench at tt](doc/array_tt.png)
 
