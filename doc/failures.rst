@@ -453,6 +453,24 @@ Column run too short for the new deadline
    and at ff_hot and fn_sp_cold the new start gives 208.54 and 261.73 mV,
    as the CI run of 139ebec (209 and 262 mV).
 
+Column run restarted after its end
+   The first version of the column run's stop resumed the transient a second
+   time to wait for the second read's ``set`` input to fall. In a read that
+   failed, ``set`` never rose, the first resume ran to the end, and the second
+   one started a new run of one point, so every measure after it read scalars
+   (``indexing a scalar (vdd)``) and the replica and access-length faults left
+   the column bench without a figure in the first CI run of this design
+   (6536090). The last stop is now set only while the run is still paused
+   (tests/test_column_margin.py, a set input that never rises).
+
+Failed read voided by its margin measures
+   With the margin's deadline at the latch input's fall, a read that fails
+   leaves the output latch without those edges, and signoff voided such runs
+   for a failed measure that other lines use, so a fault that fails a read
+   gave no differential to judge. The six margin measures are listed in the
+   column bench's ``may_fail``, and their presets put the margin far below its
+   floor (replica_short_access at sn_fp_hot: 0.055 mV, margin -2e12 ps).
+
 Column slice layout
 -------------------
 
