@@ -5,15 +5,37 @@ mean from the figure's floor in sigmas."""
 import math
 import re
 import sys
+import tomllib
 from collections import defaultdict
 from pathlib import Path
 
-# figures read from each sample's log, with the floor that rows hold them to
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "signoff/eldcol.toml"
+
+# analog figures read from each sample's log
 FIGURES = {
-    "column": {"bl_diff_mv": 90.0, "sense_margin_ps": 100.0},
-    "offset": {"offset_mv": None},
+    "column": ["bl_diff_mv", "sense_margin_ps"],
+    "offset": ["offset_mv"],
 }
 SAMPLE = re.compile(r"^(?P<condition>.+)_sample_(?P<sample>\d+)$")
+
+
+def spec_rows(path):
+    data = tomllib.loads(Path(path).read_text())
+    included = data.get("include", [])
+    rows = []
+    for child in [included] if isinstance(included, str) else included:
+        rows += spec_rows(ROOT / child)
+    return rows + list(data.get("spec", []))
+
+
+def floors(path=CONFIG):
+    """The highest floor that a plain row of the configuration holds each figure to."""
+    out = {}
+    for row in spec_rows(path):
+        if row.get("min") is not None and not row.get("statistic") and not row.get("stretch"):
+            out[row["figure"]] = max(out.get(row["figure"], row["min"]), row["min"])
+    return out
 
 
 def figure(log, name):
@@ -55,10 +77,11 @@ def summary(values):
 
 
 def rows(values):
+    held = floors()
     out = []
     for (bench, condition, name), found in sorted(values.items()):
         count, mean, sigma, least, greatest = summary(found)
-        floor = FIGURES[bench][name]
+        floor = held.get(f"{bench}.{name}")
         distance = (mean - floor) / sigma if floor is not None and sigma > 0 else None
         out.append((bench, condition, name, count, mean, sigma, least, greatest, floor, distance))
     return out
