@@ -427,7 +427,9 @@ CI past its time
    unique-word bench's words are read by the clock bench, the energy bench
    runs by hand, and the model and column faults rerun their benches at one
    corner. make check then took 7,611 CPU s and 23.9 minutes on 8 cores (CI
-   run of 5cb6005).
+   run of 5cb6005), but 9,205 CPU s for the same work in the CI run of
+   fc80033, with every bench about 20 % slower. The budget needs a margin of
+   that size, which this tree does not yet have.
 
 Capture-to-end margin taken on the wrong edges
    The column bench took the output latch's capture where ``qa`` crossed

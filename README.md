@@ -152,7 +152,12 @@ CPU (7,381 user and 229 system) and 1,432 s (23.9 minutes) of wall time on 8
 cores. The same `bash .ci/run` on a clean clone of 6ca1cf8 (5cb6005 with
 documents only) held to two of those cores by `taskset -c 0,1` exited 0 with
 the same verdicts, and its `make check` took 8,522 s of CPU (8,303 user and
-219 system) and 4,558 s (76 minutes) of wall time.
+219 system) and 4,558 s (76 minutes) of wall time. A third clean-clone run,
+of fc80033 (which changes only how .ci/run's mismatch statistics find each
+figure's floor) on all 8 cores, gave the same verdicts with every bench about
+20 % slower on the same work: 9,205 s of CPU (8,941 user and 264 system) and
+1,643 s of wall time for `make check`, over the 9,000 CPU s budget. The CPU
+time of one tree thus moved by about a fifth between runs on this machine.
 
 ![array bench at tt](doc/array_tt.png)
 
