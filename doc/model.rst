@@ -96,7 +96,7 @@ v_wl(t), t_sae      timing      transient of the control path with the column be
                                 clock buffers, 15 input latches, control, bias, 16 row decoders, the
                                 replica column with its loads, the read row of 16 cells and the 8 slices on
                                 held bitlines, the write drivers and the periphery wire loads, 20 ps step
-                                ceiling
+                                ceiling, ended once ``sae`` has passed 1.2 V in the second read
 timing samples      timing      the same transient at the corner's own supply, 10 times with the kit's
                                 mismatch on (seeds 1 to 10) and the read row, slices, write drivers and
                                 bias held at their nominal thresholds
@@ -150,10 +150,18 @@ slices, the 8 write drivers and the bias back to the value that the nominal
 timing run prints, and reads it back after the change. The model is integrated
 along each sample's own wordline and ``sae`` with the nominal cell and
 capacitance parameters, and sigma_timing is the standard deviation of each
-read's differential over the 10 samples. Ten samples keep the bench near two
-minutes of CPU time. They leave sigma_timing uncertain by about 24 % (one
-standard error), and its 90 % interval runs from 0.73 to 1.65 times the
-figure.
+read's differential over the 10 samples. With the timing runs ended after the
+second read's ``sae``, the bench took 152.5 s of CPU at tt, of which the ten
+samples took about 85 s of the run's wall time (``signoff sim signoff/eldcol.toml model --corner tt``
+of this tree, on the schematic slice). Ten samples leave sigma_timing
+uncertain by about 24 % (one standard error), and its 90 % interval runs from
+0.73 to 1.65 times the figure.
+
+The bench ``model_read`` runs the cells, capacitance and timing decks at the
+corner's own supply alone and prints the model's two reads. It is the same
+code on the same decks, so at tt it printed the same 225.368 mV as the model
+bench (same tree, schematic slice). The model's planted fault is aimed at it
+at sn_fp_hot, where it took 19.4 s of CPU (same tree, schematic slice).
 
 The first three samples at ss_cold were also run without holding the loads.
 The sense enable moved by 0.4 ps at most and the differential by 0.05 mV at

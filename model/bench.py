@@ -167,11 +167,38 @@ def offset_runs(folder, header, netlist, vdd, header_text, netlist_text):
     return nominal, sigma, sensitivities
 
 
-def main():
+def report(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise spice.SimulationError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu time: {sum(u.ru_utime + u.ru_stime for u in used):.1f} s, model and simulations", file=sys.stderr)
+
+
+def read_only(folder, header, netlist, vdd, sigmas):
+    """The model's two reads at the corner's own supply, from its cell, capacitance
+    and timing runs alone."""
+    own, _ = supply_runs(folder, header, netlist, vdd, sigmas)
+    model_mv = {name: 1e3 * entry["dv"] for name, entry in own.items()}
+    smaller = min(own, key=lambda name: own[name]["dv"])
+    report({"bl_diff_model_mv": model_mv[smaller],
+            "read0_model_mv": model_mv["read0"],
+            "read1_model_mv": model_mv["read1"],
+            "sigma_cell_mv": 1e3 * own[smaller]["sigma"]})
+
+
+def main(argv):
     folder, header, netlist, corner_vdd = environment()
     header_text = header.read_text()
     netlist_text = netlist.read_text()
     sigmas = cell_sigmas(header_text, netlist_text)
+    if argv == ["--read"]:
+        read_only(folder, header, netlist, corner_vdd, sigmas)
+        return
+    if argv:
+        raise spice.SimulationError(f"unknown arguments {' '.join(argv)}; the one option is --read")
 
     load_devices = timing_load_devices(netlist_text)
     supplies = sorted(set(SUPPLIES) | {corner_vdd})
@@ -255,19 +282,12 @@ def main():
                            f"c_dl_read_ff {1e15 * top[1, 1]:.4g} r_mux_kohm {1e-3 / read.loads.conductance(vdd):.4g} "
                            f"t_start_ns {1e9 * read.t_start:.4g} t_sae_ns {1e9 * read.t_sae:.4g}")
     (folder / "model_figures.txt").write_text("\n".join(summary) + "\n")
-
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise spice.SimulationError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
-
-    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu time: {sum(u.ru_utime + u.ru_stime for u in used):.1f} s, model and simulations", file=sys.stderr)
+    report(figures)
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (spice.SimulationError, bitline.ModelInputError, ValueError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

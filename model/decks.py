@@ -52,9 +52,11 @@ CAP_LEVELS = (0.0, 0.45, 0.9)
 AC_FREQUENCY = 1e6
 WORDLINE_LEVELS = 19
 
-# timing run, stop and step ceiling
+# timing run, stop and step ceiling. The run ends early once sae has risen past
+# SAE_RISEN in the second read, since nothing later is read from it.
 TIMING_STOP = READS["read1"]["edge"] + 3.5e-9
 TIMING_STEP = 20e-12
+SAE_RISEN = 1.2
 
 
 def head(title, header, netlist):
@@ -227,6 +229,21 @@ def timing_loads():
     return out
 
 
+def run_until_sae_rises():
+    """Control lines that run the timing deck until sae has risen in the second read,
+    or to its stop."""
+    # sae is low again well before the second edge at every corner, so the second
+    # stop can only meet the second read's sae
+    return [f"stop when time > {READS['read1']['edge']:g}",
+            "run",
+            "delete all",
+            f"if time[length(time) - 1] < {TIMING_STOP - 1e-12:g}",
+            f"  stop when v(sae) > {SAE_RISEN:g}",
+            "  resume",
+            "  delete all",
+            "end"]
+
+
 def timing(header, netlist, vdd, tag, probe=(), thresholds=None):
     """Wordline and sae of the column bench's two reads, from the control path and its loads.
 
@@ -273,7 +290,7 @@ def timing(header, netlist, vdd, tag, probe=(), thresholds=None):
     for k, device in enumerate(probe):
         add(f"let delvto_{k} = @{device}[delvto]")
         add(f'echo "delvto_{k} = $&delvto_{k}"')
-    add("run")
+    out += run_until_sae_rises()
     add("let vh = 0.5*v(vdd)[0]")
     add("meas tran t_sae_read0 when v(sae)=vh rise=1")
     add("meas tran t_sae_read1 when v(sae)=vh rise=2")

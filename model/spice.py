@@ -16,6 +16,12 @@ SEED = re.compile(r"^\.option\s+seed\s*=\s*\S+\s*$", re.IGNORECASE)
 # lines of an ngspice log that void a run
 FAILURES = re.compile(r"^\s*(error|fatal)|\berror:|doAnalyses:|simulation\(s\) aborted|"
                       r"no convergence|timestep too small|singular matrix", re.IGNORECASE)
+# A stop condition that a deck sets to end its run early pauses the analysis, and
+# ngspice reports the pause as doAnalyses with the last message it holds, which
+# can be one from a gmin step that later converged, then "simulation interrupted".
+# A failed analysis is "aborted" instead.
+ANALYSES = re.compile(r"^\s*doAnalyses:")
+PAUSED = re.compile(r"^\s*(run )?simulation interrupted\s*$")
 
 
 class SimulationError(RuntimeError):
@@ -63,10 +69,23 @@ def run(deck, name, folder):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"{path}: ngspice exited with {result.returncode}, see {log} and {messages}")
-    for line in text.splitlines() + messages.read_text(errors="replace").splitlines():
-        if FAILURES.search(line):
-            raise SimulationError(f"{path}: {line.strip()}")
+    failed = failure(text.splitlines() + messages.read_text(errors="replace").splitlines())
+    if failed is not None:
+        raise SimulationError(f"{path}: {failed.strip()}")
     return text
+
+
+def failure(lines):
+    """The first line of a log that voids its run, or None."""
+    lines = list(lines)
+    for n, line in enumerate(lines):
+        if not FAILURES.search(line):
+            continue
+        following = [text for text in lines[n + 1:] if text.strip()]
+        if ANALYSES.match(line) and following and PAUSED.match(following[0]):
+            continue
+        return line
+    return None
 
 
 def figures(text, names, source="log"):

@@ -1,5 +1,8 @@
 import math
 import os
+import re
+import shutil
+import subprocess
 from dataclasses import replace
 from pathlib import Path
 
@@ -291,3 +294,47 @@ def test_macro_over_a_shared_timing_shift():
 def test_negative_timing_sigma_raises():
     with pytest.raises(ValueError, match="sigma_timing is negative"):
         failure.log_macro_failure(0.3, 0.3, 0.005, 0.005, 0.0, 0.006, 0.001, -0.001, 0.002)
+
+
+def test_paused_run_is_not_a_failure():
+    assert spice.failure(["doAnalyses: pause requested", "", "run simulation interrupted"]) is None
+    # the pause of a run whose operating point needed gmin stepping
+    assert spice.failure(["Note: Dynamic gmin stepping completed",
+                          "doAnalyses: Too many iterations without convergence", "",
+                          "run simulation interrupted"]) is None
+    assert spice.failure(["doAnalyses: pause requested", "", "simulation interrupted",
+                          "doAnalyses: TRAN:  Timestep too small; time = 2e-09", "",
+                          "tran simulation(s) aborted"]) is not None
+    assert spice.failure(["doAnalyses: Too many iterations without convergence"]) is not None
+
+
+def timing_run_end(tmp_path, sae_edges):
+    """Where the model's timing run stops, on an sae of known edges at 1.8 V."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    points = [(0.0, 0.0)]
+    for rise, fall in sae_edges:
+        points += [(rise, 0.0), (rise + 0.1, 1.8), (fall, 1.8), (fall + 0.1, 0.0)]
+    wave = " ".join(f"{t:g}n {v:g}" for t, v in points)
+    lines = ["timing run end on known edges", f"vsae sae 0 pwl({wave})", "rsae sae 0 1meg",
+             f".tran 10p {decks.TIMING_STOP:g} 0 {decks.TIMING_STEP:g}", ".control",
+             *decks.run_until_sae_rises(),
+             "let t_end = time[length(time) - 1]",
+             'echo "t_end = $&t_end"', ".endc", ".end"]
+    (tmp_path / "run.sp").write_text("\n".join(lines) + "\n")
+    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=120, env=os.environ | {"OMP_NUM_THREADS": "1"})
+    found = re.findall(r"^t_end = (\S+)$", run.stdout, re.MULTILINE)
+    assert found, run.stdout + run.stderr
+    return float(found[-1]), run.stdout + run.stderr
+
+
+def test_timing_run_ends_once_the_second_sae_has_risen(tmp_path):
+    # sae passes 1.2 V two thirds of the way up its 100 ps edge from 7.0 ns
+    end, log = timing_run_end(tmp_path, [(2.0, 2.5), (7.0, 7.5)])
+    assert 7.06e-9 < end < 7.1e-9, log
+    assert spice.failure(log.splitlines()) is None, log
+
+
+def test_timing_run_goes_to_its_stop_without_a_second_sae(tmp_path):
+    end, log = timing_run_end(tmp_path, [(2.0, 2.5)])
+    assert end == pytest.approx(decks.TIMING_STOP, rel=1e-6), log

@@ -40,11 +40,17 @@ def offset_deck(inject_mv):
     return "\n".join(header) + "\n" + kit_cell("sky130_fd_sc_hd__buf_2") + body
 
 
+# the kit's own ngspice settings, as under signoff: without ng_nomodcheck the
+# kit's models take about ten times as long to load
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"]
+
+
 def simulate(deck, folder):
     path = folder / "offset.sp"
     path.write_text(deck)
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     # one thread a run, as under signoff
-    single = os.environ | {"OMP_NUM_THREADS": "1"}
+    single = os.environ | {"OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder)}
     run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, env=single, capture_output=True, text=True, timeout=300)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
     return run.stdout
