@@ -600,6 +600,19 @@ Model 14 % high without the other column of the pair
    ac runs, and agrees within 0.4 to 4.8 % at the five corners (Read path
    model).
 
+Timing sample voided by its own pause
+   The model's timing runs now end once the second read's ``sae`` has risen,
+   through a stop condition that pauses the analysis. The first model bench
+   run at tt with it failed on its first mismatch sample: that sample's
+   operating point needed dynamic gmin stepping, and at the pause ngspice
+   printed ``doAnalyses: Too many iterations without convergence``, the
+   message left from the first step, where other runs print ``doAnalyses:
+   pause requested``. Both are followed by ``run simulation interrupted``,
+   while a failed analysis ends with ``simulation(s) aborted``. The model's
+   runner now passes a doAnalyses line only where the next line says that
+   the run was interrupted (tests/test_model.py). The bench's figures at tt
+   are then the same in every digit as those of the full-length runs.
+
 Self-test controller
 --------------------
 
