@@ -44,8 +44,9 @@ failures met on the way in doc/failures.rst.
 
 The table joins the spec/table.md files that `signoff run signoff/eldcol.toml`
 and `signoff run signoff/column_slice.toml` wrote when `bash .ci/run` ran on a
-clean clone of commit 5cb6005 on 2026-12-26, with ../shared beside it and an
-empty HOME (the CI run that the datasheet quotes). The Netlist column says what
+clean clone of commit 1b0d7d5 on 2026-12-26, with ../shared beside it and an
+empty HOME. Each of its 42 rows is the same, to the digit, as in the CI run of
+5cb6005 that the datasheet quotes. The Netlist column says what
 each figure was simulated on. Every bench that holds the column slice (array,
 clock, column, offset, write, cosim and the model bench) simulates Magic's
 capacitance extraction of the drawn slice, with the rest of the macro on its
@@ -129,35 +130,41 @@ samples. CPU time of each bench in the same run, one ngspice thread a run:
 
 | Configuration and bench | Runs | CPU s | Longest run, s |
 |---|---|---|---|
-| column_slice offset | 30 | 84 | 3.2 |
-| eldcol array | 5 | 2066 | 458 |
-| eldcol bist | 1 | 2.5 | 2.5 |
-| eldcol clock | 2 | 889 | 472 |
-| eldcol column | 140 | 1801 | 21.4 |
-| eldcol cosim | 1 | 403 | 403 |
-| eldcol flow | 1 | 101 | 101 |
-| eldcol headroom | 5 | 4.2 | 0.9 |
-| eldcol model | 5 | 820 | 167 |
-| eldcol noise | 5 | 4.1 | 1.0 |
-| eldcol offset | 160 | 430 | 3.3 |
-| eldcol write | 5 | 4.0 | 0.8 |
-| total | | 6607 | |
+| column_slice offset | 30 | 105 | 5.0 |
+| eldcol array | 5 | 2596 | 577 |
+| eldcol bist | 1 | 2.7 | 2.7 |
+| eldcol clock | 2 | 1040 | 534 |
+| eldcol column | 140 | 2259 | 22.7 |
+| eldcol cosim | 1 | 502 | 502 |
+| eldcol flow | 1 | 102 | 102 |
+| eldcol headroom | 5 | 4.1 | 1.0 |
+| eldcol model | 5 | 845 | 173 |
+| eldcol model_read | 1 | 15.4 | 15.4 |
+| eldcol noise | 5 | 4.1 | 1.2 |
+| eldcol offset | 160 | 466 | 4.5 |
+| eldcol write | 5 | 5.2 | 1.6 |
+| total | | 7946 | |
 
 The figures are ngspice's analysis time for a deck, which leaves out loading
 the kit's models, and the whole CPU time that a command bench (bist, flow,
-model) reports. The flow runs on two threads. `signoff run` used 7,389 s of
-CPU (7,167 user and 222 system) and 1,372 s of wall time on the macro's
-configuration, with its fault runs, and the whole of `make check` 7,611 s of
-CPU (7,381 user and 229 system) and 1,432 s (23.9 minutes) of wall time on 8
-cores. The same `bash .ci/run` on a clean clone of 6ca1cf8 (5cb6005 with
-documents only) held to two of those cores by `taskset -c 0,1` exited 0 with
-the same verdicts, and its `make check` took 8,522 s of CPU (8,303 user and
-219 system) and 4,558 s (76 minutes) of wall time. A third clean-clone run,
-of fc80033 (which changes only how .ci/run's mismatch statistics find each
-figure's floor) on all 8 cores, gave the same verdicts with every bench about
-20 % slower on the same work: 9,205 s of CPU (8,941 user and 264 system) and
-1,643 s of wall time for `make check`, over the 9,000 CPU s budget. The CPU
-time of one tree thus moved by about a fifth between runs on this machine.
+model, model_read) reports. The flow runs on two threads. `signoff run` used
+8,632 s of CPU (8,391 user and 241 system) and 1,440 s of wall time on the
+macro's configuration, with its fault runs, which took 21 s of wall time.
+The whole of `make check` took 8,879 s of CPU (8,629 user and 251 system),
+within the budget of 9,000, and 1,501 s (25.0 minutes) of wall time on 8
+cores, and the whole of `bash .ci/run` about 25 minutes.
+
+The CPU time of one tree moves by about a fifth between runs on this machine.
+The same work took 7,611 s of `make check` in the clean-clone run of 5cb6005
+and 9,205 s in that of fc80033, with every bench about 20 % slower in the
+second. The run above was of the slower kind: its array, clock and column runs
+took 17 to 26 % longer than the same runs of 5cb6005, while its model bench
+took 3 % longer and the fault runs far less, because the model's timing runs
+now end after the second read's sense enable and the model fault runs the
+model's read alone (Read path model in doc/model.rst). The clean-clone run of
+6ca1cf8 (5cb6005 with documents only), held to two of the machine's cores by
+`taskset -c 0,1`, gave the same verdicts with 8,522 s of CPU for `make check`
+and 76 minutes of wall time, within CI's 120 minutes.
 
 ![array bench at tt](doc/array_tt.png)
 
