@@ -108,25 +108,28 @@ def margin_measures():
     return out
 
 
+def run_in_stages(start_s, conditions, stop_s):
+    """Control lines that run a transient past start_s, then on until each of
+    conditions has been met in turn, or to stop_s."""
+    # A resume after the run has reached its end starts a new run, so each stop
+    # is set only while the run is still paused.
+    out = [f"stop when time > {start_s:g}", "run", "delete all"]
+    for condition in conditions:
+        out += [f"if time[length(time) - 1] < {stop_s - 1e-12:g}",
+                f"  stop when {condition}",
+                "  resume",
+                "  delete all",
+                "end"]
+    return out
+
+
 def run_until_set_falls():
     """Control lines that run the transient until the second read's set input has
     risen and fallen again, or to its stop."""
-    # A resume after the run has reached its end starts a new run, so the last
-    # stop is set only while the run is still paused.
-    return [
-        "* the run ends once the second read's set input has fallen",
-        f"stop when time > {SECOND_EDGE_NS:g}e-9",
-        "run",
-        "delete all",
-        f"stop when v(xout0.set) > {SET_RISEN:g}",
-        "resume",
-        "delete all",
-        f"if time[length(time) - 1] < {STOP_NS - 0.001:g}e-9",
-        f"  stop when v(xout0.set) < {SET_FALLEN:g}",
-        "  resume",
-        "  delete all",
-        "end",
-    ]
+    return ["* the run ends once the second read's set input has fallen",
+            *run_in_stages(SECOND_EDGE_NS * 1e-9,
+                           [f"v(xout0.set) > {SET_RISEN:g}", f"v(xout0.set) < {SET_FALLEN:g}"],
+                           STOP_NS * 1e-9)]
 
 
 def deck(margin=True):

@@ -429,11 +429,13 @@ CI past its time
    corner. make check then took 7,611 CPU s and 23.9 minutes on 8 cores (CI
    run of 5cb6005), but 9,205 CPU s for the same work in the CI run of
    fc80033, with every bench about 20 % slower. The model bench then spent
-   about 60 % of its time on its ten timing samples, each run to 9.5 ns,
-   and the model fault reran the whole bench. The timing runs now end once
-   the second read's ``sae`` has risen, which changed none of the model's
-   figures, and the model fault runs the model's read alone (about 20 s of
-   CPU against about 250 s). The CI run of 1b0d7d5, on a day when its array,
+   more than half of its time on its ten timing samples, each run to 9.5 ns
+   (about 150 of 266 CPU s at tt, signoff sim of 6536090's model bench on
+   this machine), and the model fault reran the whole bench. The timing runs
+   now end once the second read's ``sae`` has risen, which changed none of
+   the model's figures, and the model fault runs the model's read alone
+   (15.4 s of CPU against 167.2 s for the whole bench at sn_fp_hot, CI run
+   of 1b0d7d5). The CI run of 1b0d7d5, on a day when its array,
    clock and column runs took 17 to 26 % longer than in the run of 5cb6005,
    gave 8,879 CPU s for make check, within the 9,000 of the budget by 1.3 %.
    On a day like that of 5cb6005 the same tree would take about 7,200 CPU s,

@@ -232,16 +232,9 @@ def timing_loads():
 def run_until_sae_rises():
     """Control lines that run the timing deck until sae has risen in the second read,
     or to its stop."""
-    # sae is low again well before the second edge at every corner, so the second
-    # stop can only meet the second read's sae
-    return [f"stop when time > {READS['read1']['edge']:g}",
-            "run",
-            "delete all",
-            f"if time[length(time) - 1] < {TIMING_STOP - 1e-12:g}",
-            f"  stop when v(sae) > {SAE_RISEN:g}",
-            "  resume",
-            "  delete all",
-            "end"]
+    # sae is low again well before the second edge at every corner, so the stop
+    # can only meet the second read's sae
+    return COLUMN.run_in_stages(READS["read1"]["edge"], [f"v(sae) > {SAE_RISEN:g}"], TIMING_STOP)
 
 
 def timing(header, netlist, vdd, tag, probe=(), thresholds=None):
