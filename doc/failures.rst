@@ -430,7 +430,7 @@ CI past its time
    run of 5cb6005), but 9,205 CPU s for the same work in the CI run of
    fc80033, with every bench about 20 % slower. The model bench then spent
    more than half of its time on its ten timing samples, each run to 9.5 ns
-   (about 150 of 266 CPU s at tt, signoff sim of 6536090's model bench on
+   (about 150 of 266 CPU s at tt, signoff sim of 578e1aa's model bench on
    this machine), and the model fault reran the whole bench. The timing runs
    now end once the second read's ``sae`` has risen, which changed none of
    the model's figures, and the model fault runs the model's read alone
