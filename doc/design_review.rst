@@ -65,7 +65,7 @@ First review
      - Inverse pattern preset by .ic, a 0.5 ns step ceiling, and faults only on
        the short benches.
      - CPU time printed by CI
-     - met, at most 9.6 CPU minutes an array run (CI run of 1b0d7d5)
+     - met, at most 11.5 CPU minutes an array run (CI run of c9c28f1)
    * - DR6
      - serious
      - Sizing from the mismatch area constant alone underestimates the offset

@@ -438,8 +438,14 @@ CI past its time
    of 1b0d7d5). The CI run of 1b0d7d5, on a day when its array,
    clock and column runs took 17 to 26 % longer than in the run of 5cb6005,
    gave 8,879 CPU s for make check, within the 9,000 of the budget by 1.3 %.
-   On a day like that of 5cb6005 the same tree would take about 7,200 CPU s,
-   an estimate from the two runs' bench times that no run has made.
+   Half an hour later the CI run of c9c28f1, with the same decks, took
+   9,971 CPU s, its array, clock and column runs 12 to 16 % slower again, so
+   the budget holds only on the machine's faster days. On such a day the
+   locked rows alone take about 6,400 CPU s (an estimate from that run's
+   bench times). The rows of the project's own that are left (the clock
+   bench at two corners, the co-simulation, the model's failure-probability
+   runs and the column's crossing samples) are held by cases of the design
+   reviews, and no cut of them has been made yet.
 
 Capture-to-end margin taken on the wrong edges
    The column bench took the output latch's capture where ``qa`` crossed

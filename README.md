@@ -44,7 +44,7 @@ failures met on the way in doc/failures.rst.
 
 The table joins the spec/table.md files that `signoff run signoff/eldcol.toml`
 and `signoff run signoff/column_slice.toml` wrote when `bash .ci/run` ran on a
-clean clone of commit 1b0d7d5 on 2026-12-26, with ../shared beside it and an
+clean clone of commit c9c28f1 on 2026-12-26, with ../shared beside it and an
 empty HOME. Each of its 42 rows is the same, to the digit, as in the CI run of
 5cb6005 that the datasheet quotes. The Netlist column says what
 each figure was simulated on. Every bench that holds the column slice (array,
@@ -130,41 +130,45 @@ samples. CPU time of each bench in the same run, one ngspice thread a run:
 
 | Configuration and bench | Runs | CPU s | Longest run, s |
 |---|---|---|---|
-| column_slice offset | 30 | 105 | 5.0 |
-| eldcol array | 5 | 2596 | 577 |
+| column_slice offset | 30 | 113 | 4.9 |
+| eldcol array | 5 | 2960 | 691 |
 | eldcol bist | 1 | 2.7 | 2.7 |
-| eldcol clock | 2 | 1040 | 534 |
-| eldcol column | 140 | 2259 | 22.7 |
-| eldcol cosim | 1 | 502 | 502 |
-| eldcol flow | 1 | 102 | 102 |
-| eldcol headroom | 5 | 4.1 | 1.0 |
-| eldcol model | 5 | 845 | 173 |
-| eldcol model_read | 1 | 15.4 | 15.4 |
-| eldcol noise | 5 | 4.1 | 1.2 |
-| eldcol offset | 160 | 466 | 4.5 |
-| eldcol write | 5 | 5.2 | 1.6 |
-| total | | 7946 | |
+| eldcol clock | 2 | 1166 | 608 |
+| eldcol column | 140 | 2623 | 26.9 |
+| eldcol cosim | 1 | 559 | 559 |
+| eldcol flow | 1 | 101 | 101 |
+| eldcol headroom | 5 | 4.8 | 1.2 |
+| eldcol model | 5 | 898 | 185 |
+| eldcol model_read | 1 | 17.0 | 17.0 |
+| eldcol noise | 5 | 4.0 | 1.1 |
+| eldcol offset | 160 | 491 | 4.7 |
+| eldcol write | 5 | 4.6 | 1.1 |
+| total | | 8944 | |
 
 The figures are ngspice's analysis time for a deck, which leaves out loading
 the kit's models, and the whole CPU time that a command bench (bist, flow,
 model, model_read) reports. The flow runs on two threads. `signoff run` used
-8,632 s of CPU (8,391 user and 241 system) and 1,440 s of wall time on the
-macro's configuration, with its fault runs, which took 21 s of wall time.
-The whole of `make check` took 8,879 s of CPU (8,629 user and 251 system),
-within the budget of 9,000, and 1,501 s (25.0 minutes) of wall time on 8
-cores, and the whole of `bash .ci/run` about 25 minutes.
+9,688 s of CPU (9,443 user and 245 system) and 1,629 s of wall time on the
+macro's configuration, with its fault runs, which took 31 s of wall time.
+The whole of `make check` took 9,971 s of CPU (9,717 user and 255 system)
+and 1,704 s (28.4 minutes) of wall time on 8 cores, and the whole of
+`bash .ci/run` about 28 minutes. That is over the CI budget of 9,000 CPU s.
 
-The CPU time of one tree moves by about a fifth between runs on this machine.
-The same work took 7,611 s of `make check` in the clean-clone run of 5cb6005
-and 9,205 s in that of fc80033, with every bench about 20 % slower in the
-second. The run above was of the slower kind: its array, clock and column runs
-took 17 to 26 % longer than the same runs of 5cb6005, while its model bench
-took 3 % longer and the fault runs far less, because the model's timing runs
-now end after the second read's sense enable and the model fault runs the
-model's read alone (Read path model in doc/model.rst). The clean-clone run of
-6ca1cf8 (5cb6005 with documents only), held to two of the machine's cores by
-`taskset -c 0,1`, gave the same verdicts with 8,522 s of CPU for `make check`
-and 76 minutes of wall time, within CI's 120 minutes.
+The CPU time of the same decks moves by up to 46 % between runs on this
+machine, with nothing else running. The clean-clone run of 1b0d7d5, whose decks are the
+same as c9c28f1's, took 8,879 s of CPU for `make check` half an hour before
+the run above, and the same work took 7,611 s in the run of 5cb6005 and 9,205 s
+in that of fc80033. The run above was the slowest: its array, clock and column
+runs took 12 to 16 % longer than in the run of 1b0d7d5 and 31 to 46 % longer
+than in that of 5cb6005. The budget is held on this machine's faster days
+only. By an estimate from the table above, the locked rows alone (the array
+at five corners, the column bench's ss_cold samples and nominal runs, the
+offset rows, the model's runs at each corner's own supply, the flow and the
+slice) took about 6,400 s of CPU with their runs' set-up, which leaves about
+2,600 s for the rows of the project's own on such a day. The
+clean-clone run of 6ca1cf8 (5cb6005 with documents only), held to two of the
+machine's cores by `taskset -c 0,1`, gave the same verdicts with 8,522 s of
+CPU for `make check` and 76 minutes of wall time, within CI's 120 minutes.
 
 ![array bench at tt](doc/array_tt.png)
 
